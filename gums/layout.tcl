@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------------
+# layout.tcl    Row template, devices and wiring primitives
+# ----------------------------------------------------------------------------
+# Runs inside Magic with the sky130A technology. Every coordinate is in um.
+
+namespace eval gums {
+    variable grid 0.005
+
+    # Channel lanes between the n and p rows. A lane holds li1 wires and the
+    # poly contacts of the gates; each lane has a met1 track on the same y.
+    variable lane
+    array set lane {
+        L  0.970
+        C  1.350
+        H  1.700
+    }
+    variable track
+    array set track {
+        MN 0.510
+        ML 0.970
+        MM 1.350
+        MH 1.750
+        MP 2.210
+    }
+
+    # Rows
+    variable ndiff_bottom 0.275
+    variable pdiff_top    2.445
+
+    # Contact and wire sizes
+    variable licon        0.170
+    variable li_width     0.170
+    variable m1_pad_long  0.290
+    variable m1_pad_short 0.230
+    variable m1_width     0.230
+    variable diff_end     0.145
+    variable pitch        0.840
+}
+
+proc gums::fmt {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc gums::setbox {x0 y0 x1 y1} {
+    if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
+    if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
+    box values [gums::units $x0]i [gums::units $y0]i [gums::units $x1]i [gums::units $y1]i
+}
+
+proc gums::rect {layer x0 y0 x1 y1} {
+    gums::setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc gums::clear {layers x0 y0 x1 y1} {
+    gums::setbox $x0 $y0 $x1 $y1
+    foreach layer $layers { erase $layer }
+}
+
+proc gums::units {value} {
+    variable grid
+    return [expr {round($value / $grid)}]
+}
+
+# ----------------------------------------------------------------------------
+# Template
+# ----------------------------------------------------------------------------
+
+proc gums::template {width} {
+    set height [gums::rule cell_height]
+
+    # Wells and implants
+    set nwell [gums::rule layer nwell]
+    gums::rect nwell [dict get $nwell left] [dict get $nwell bottom] \
+        [expr {$width + [dict get $nwell right]}] [dict get $nwell top]
+    gums::rect pwell 0 [dict get [gums::rule rail VGND li1] bottom] $width \
+        [expr {[dict get $nwell bottom] - 0.305}]
+    foreach implant {nsdm psdm hvtp} hint {NSDM PSDM HVTP} {
+        set extent [gums::rule layer $implant]
+        set box [list \
+            [gums::units [dict get $extent left]] \
+            [gums::units [dict get $extent bottom]] \
+            [gums::units [expr {$width + [dict get $extent right]}]] \
+            [gums::units [dict get $extent top]]]
+        property MASKHINTS_$hint {*}[lmap value $box { string cat $value i }]
+    }
+
+    # Rails, li1 under met1, with a via column every site
+    foreach net {VGND VPWR} {
+        set metal [gums::rule rail $net met1]
+        set local [gums::rule rail $net li1]
+        gums::rect metal1 0 [dict get $metal bottom] $width [dict get $metal top]
+        gums::rect locali 0 [dict get $local bottom] $width [dict get $local top]
+        set middle [expr {([dict get $local bottom] + [dict get $local top]) / 2.0}]
+        set site [gums::rule site_width]
+        for {set x [expr {$site / 2.0}]} {$x < $width} {set x [expr {$x + $site}]} {
+            gums::rect mcon [expr {$x - 0.085}] [expr {$middle - 0.085}] \
+                [expr {$x + 0.085}] [expr {$middle + 0.085}]
+        }
+    }
+
+    # Boundary
+    property FIXED_BBOX 0i 0i [gums::units $width]i [gums::units $height]i
+    property LEFclass CORE
+    property LEFsite [gums::rule site]
+    property LEFsymmetry "X Y"
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Draws one device with the kit's generator and leaves its instance for the
+# final flatten. The generator's own diffusion contacts are replaced later.
+proc gums::place_device {type name width x} {
+    variable ndiff_bottom
+    variable pdiff_top
+    variable gate_length
+    variable device_model
+    if {$type eq "n"} {
+        set y [expr {$ndiff_bottom + $width / 2.0}]
+    } else {
+        set y [expr {$pdiff_top - $width / 2.0}]
+    }
+    set params [gums::gencell_params $type $width $gate_length]
+    gums::setbox 0 0 0 0
+    magic::gencell sky130::$device_model($type) gums_dev_$name {*}$params
+
+    # The generator puts the instance's lower left corner on the box; move
+    # the device centre onto (x, y). The box now holds the instance bounds,
+    # in internal units.
+    lassign [box values] x0 y0 x1 y1
+    set dx [expr {[gums::units $x] - ($x0 + $x1) / 2}]
+    set dy [expr {[gums::units $y] - ($y0 + $y1) / 2}]
+    if {($x0 + $x1) % 2 || ($y0 + $y1) % 2} {
+        error "gums: device $name has no centre on the grid"
+    }
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]i }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]i }
+    select clear
+}
+
+# y extent of a device's diffusion
+proc gums::row_extent {type width} {
+    variable ndiff_bottom
+    variable pdiff_top
+    if {$type eq "n"} {
+        return [list $ndiff_bottom [expr {$ndiff_bottom + $width}]]
+    }
+    return [list [expr {$pdiff_top - $width}] $pdiff_top]
+}
+
+# A diffusion contact column between gates at x. widths: the devices on
+# either side (0 where there is none).
+proc gums::diff_contact {type x left_width right_width net} {
+    variable licon
+    variable diff_end
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set gate_edge [expr {[gums::pitch_half] - 0.075}]
+
+    set widest [expr {max($left_width, $right_width)}]
+    set narrow [expr {$left_width == 0 ? $right_width :
+                      ($right_width == 0 ? $left_width : min($left_width, $right_width))}]
+    set x0 [expr {$left_width  > 0 ? $x - $gate_edge : $x - $diff_end}]
+    set x1 [expr {$right_width > 0 ? $x + $gate_edge : $x + $diff_end}]
+    set left_fill  [expr {$left_width  > 0 ? $left_width  : $right_width}]
+    set right_fill [expr {$right_width > 0 ? $right_width : $left_width}]
+    lassign [gums::row_extent $type $left_fill] y0 y1
+    gums::rect $diff $x0 $y0 $x $y1
+    lassign [gums::row_extent $type $right_fill] y0 y1
+    gums::rect $diff $x $y0 $x1 $y1
+    lassign [gums::row_extent $type $narrow] y0 y1
+    set c0 [expr {$y0 + 0.06}]
+    set c1 [expr {$y1 - 0.06}]
+    set half [expr {$licon / 2.0}]
+    gums::rect $cont [expr {$x - $half}] $c0 [expr {$x + $half}] $c1
+    gums::rect locali [expr {$x - $half}] [expr {$c0 - 0.08}] [expr {$x + $half}] [expr {$c1 + 0.08}]
+    gums::contact_reach $type $x $c0 $c1 $net
+}
+
+# Supply contacts run their li1 into the rail.
+proc gums::contact_reach {type x c0 c1 net} {
+    variable licon
+    set half [expr {$licon / 2.0}]
+    if {$type eq "n" && $net eq "VGND"} {
+        gums::rect locali [expr {$x - $half}] 0 [expr {$x + $half}] $c0
+    }
+    if {$type eq "p" && $net eq "VPWR"} {
+        gums::rect locali [expr {$x - $half}] $c1 [expr {$x + $half}] [gums::rule cell_height]
+    }
+}
+
+proc gums::pitch_half {} {
+    variable pitch
+    return [expr {$pitch / 2.0}]
+}
+
+# Gate poly of a device from its diffusion to a y level in the channel
+proc gums::gate_poly {x type width y} {
+    lassign [gums::row_extent $type $width] y0 y1
+    if {$type eq "n"} {
+        gums::rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y
+    } else {
+        gums::rect poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] $y0
+    }
+}
+
+# Poly contact centred on (x, lane y): licon, poly around it, li1 pad that
+# reaches 0.08 past the cut on the left and right.
+proc gums::poly_pad {x lane_name} {
+    variable lane
+    set y $lane($lane_name)
+    gums::rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    gums::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    gums::rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+
+    # The H lane sits below its met1 track, so its pads reach up to the via.
+    if {$lane_name eq "H"} {
+        variable track
+        gums::rect locali [expr {$x - 0.165}] $y [expr {$x + 0.165}] [expr {$track(MH) + 0.085}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+
+proc gums::li_vertical {x y0 y1} {
+    gums::rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+proc gums::li_lane {lane_name x0 x1} {
+    variable lane
+    set y $lane($lane_name)
+    gums::rect locali [expr {min($x0, $x1) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max($x0, $x1) + 0.085}] [expr {$y + 0.085}]
+}
+
+proc gums::m1_track {track_name x0 x1} {
+    variable track
+    variable m1_width
+    variable m1_pad_long
+    set y $track($track_name)
+    set reach [expr {$m1_pad_long / 2.0}]
+    gums::rect metal1 [expr {min($x0, $x1) - $reach}] [expr {$y - $m1_width / 2.0}] \
+        [expr {max($x0, $x1) + $reach}] [expr {$y + $m1_width / 2.0}]
+}
+
+proc gums::m1_vertical {x y0 y1} {
+    gums::rect metal1 [expr {$x - 0.07}] $y0 [expr {$x + 0.07}] $y1
+}
+
+# li1 to met1 via at (x, track y), with its met1 landing pad
+proc gums::via {x track_name} {
+    variable track
+    variable m1_pad_long
+    variable m1_pad_short
+    set y $track($track_name)
+    gums::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    gums::rect metal1 [expr {$x - $m1_pad_long / 2.0}] [expr {$y - $m1_pad_short / 2.0}] \
+        [expr {$x + $m1_pad_long / 2.0}] [expr {$y + $m1_pad_short / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+
+proc gums::port_label {name layer x0 y0 x1 y1 index use direction} {
+    gums::setbox $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+    port $name use $use
+    port $name class $direction
+}
