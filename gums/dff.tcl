@@ -53,9 +53,12 @@ namespace eval gums::dff {
         g  C both   r  H both   s  L both   o  C both
     }
 
-    # Slot widths, contact to contact, of the empty slots; see place_pins
+    # Contact columns with li1 in the channel, which need the wide half pitch
+    variable wide {A0 A4 A5 K0 K1 K2 B0 B1 B3 N1 N2 O1}
+
+    # Slot widths, contact to contact, of the empty slots; see align
     variable start 0.280
-    variable slots {Z1 0.840 Z2 0.560 Z3 0.560}
+    variable slots {Z1 0.880 Z2 0.560 Z3 0.560}
 }
 
 # ----------------------------------------------------------------------------
@@ -64,7 +67,7 @@ namespace eval gums::dff {
 
 proc gums::dff::positions {start slots} {
     variable columns
-    set half [gums::pitch_half]
+    variable wide
     set x $start
     set previous ""
     set where [dict create]
@@ -75,12 +78,14 @@ proc gums::dff::positions {start slots} {
             } elseif {$previous eq "z"} {
                 set x [expr {$x + $last_slot / 2.0}]
             } else {
-                set x [expr {$x + $half}]
+                set contact [expr {$kind eq "c" ? $name : $previous_name}]
+                set x [expr {$x + ($contact in $wide ? $gums::half_wide : $gums::half_narrow)}]
             }
         }
         if {$kind eq "z"} { set last_slot [dict get $slots $name] }
         dict set where $name $x
         set previous $kind
+        set previous_name $name
     }
     return $where
 }
@@ -180,7 +185,8 @@ proc gums::dff::contacts {cell x} {
             set left  [gums::dff::row_width $cell $list [expr {$i - 1}] $type]
             set right [gums::dff::row_width $cell $list [expr {$i + 1}] $type]
             if {$left == 0 && $right == 0} continue
-            gums::diff_contact $type [dict get $x $name] $left $right $net
+            set reach [expr {$name in $gums::dff::wide ? $gums::half_wide : $gums::half_narrow}]
+            gums::diff_contact $type [dict get $x $name] $left $right $net $reach
         }
     }
 }

@@ -34,7 +34,10 @@ namespace eval gums {
     variable m1_pad_short 0.230
     variable m1_width     0.230
     variable diff_end     0.145
-    variable pitch        0.840
+    # Half pitches, contact to gate: the wide one leaves room for a channel
+    # li1 wire in the contact column beside a poly contact.
+    variable half_wide    0.420
+    variable half_narrow  0.340
 }
 
 proc gums::fmt {value} {
@@ -151,14 +154,14 @@ proc gums::row_extent {type width} {
     return [list [expr {$pdiff_top - $width}] $pdiff_top]
 }
 
-# A diffusion contact column between gates at x. widths: the devices on
-# either side (0 where there is none).
-proc gums::diff_contact {type x left_width right_width net} {
+# A diffusion contact column at x. left_width, right_width: the devices on
+# either side (0 where there is none); reach: distance to their gates.
+proc gums::diff_contact {type x left_width right_width net reach} {
     variable licon
     variable diff_end
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
-    set gate_edge [expr {[gums::pitch_half] - 0.075}]
+    set gate_edge [expr {$reach - 0.075}]
 
     set widest [expr {max($left_width, $right_width)}]
     set narrow [expr {$left_width == 0 ? $right_width :
@@ -192,10 +195,6 @@ proc gums::contact_reach {type x c0 c1 net} {
     }
 }
 
-proc gums::pitch_half {} {
-    variable pitch
-    return [expr {$pitch / 2.0}]
-}
 
 # Gate poly of a device from its diffusion to a y level in the channel
 proc gums::gate_poly {x type width y} {

@@ -12,7 +12,7 @@ namespace eval gums {
         min_n   0.42   min_p   0.42
         fwd_n   0.42   fwd_p   0.42
         nand_n  0.42
-        out_n   0.65   out_p   0.75
+        out_n   0.61   out_p   0.75
     }
 }
 
