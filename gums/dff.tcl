@@ -8,19 +8,19 @@ namespace eval gums::dff {
     # Columns from left to right. c: contact column (p net, n net),
     # g: gate column (p device, n device), z: empty slot between chains.
     variable columns {
-        c A0 MB    MB
-        g a0 MP_mb  MN_mb
-        c A1 VPWR  VGND
-        g a1 MP_mfb MN_mfb
-        c A2 p2    n3
-        g a2 MP_mfr MN_mfr
+        c A0 p2    VGND
+        g a0 MP_mf  MN_mi
+        c A1 M     n1
+        g a1 MP_di  MN_di
+        c A2 p1    M
+        g a2 MP_mi  MN_mf
         c A3 VPWR  n2
-        g a3 MP_mi  MN_mf
-        c A4 p1    M
-        g a4 MP_di  MN_di
-        c A5 M     n1
-        g a5 MP_mf  MN_mi
-        c A6 p2    VGND
+        g a3 MP_mfr MN_mfr
+        c A4 p2    n3
+        g a4 MP_mfb MN_mfb
+        c A5 VPWR  VGND
+        g a5 MP_mb  MN_mb
+        c A6 MB    MB
         z Z1 -     -
         c K0 CKB   CKB
         g k0 MP_ckb MN_ckb
@@ -47,14 +47,14 @@ namespace eval gums::dff {
 
     # Gate contacts: column, lane, and for split gates the side (n or p)
     variable pads {
-        a0 L both   a1 H both   a2 C both   a3 H both   a4 H both   a5 L both
+        a0 L both   a1 C both   a2 H both   a3 C both   a4 H both   a5 L both
         k0 L both   k1 C both
         t  L n      t  H p      f  L n      f  H p
         g  C both   r  H both   s  L both   o  C both
     }
 
     # Contact columns with li1 in the channel, which need the wide half pitch
-    variable wide {A0 A4 A5 K0 K1 K2 B0 B1 B3 N1 N2 O1}
+    variable wide {A1 A2 A6 K0 K1 K2 B0 B1 B3 N1 N2 O1}
 
     # Slot widths, contact to contact, of the empty slots; see align
     variable start 0.280
@@ -236,25 +236,25 @@ proc gums::dff::wire {x} {
     set lane_h_top [expr {$gums::lane(H) + 0.085}]
     set lane_h_bot [expr {$gums::lane(H) - 0.085}]
 
-    # MB, master side: inverter output to the feedback gate, out on MN
-    gums::li_vertical $A0 $nc $pc
-    gums::li_lane H $A0 $a1
-    gums::via $A0 MN
-    gums::m1_track MN $A0 $B0
-
     # M: both outputs to the inverter gate in lane L
-    gums::li_lane L $a0 $A5
-    gums::li_vertical $A4 $nc $lane_l_top
-    gums::li_vertical $A5 $lane_l_bot $pc
+    gums::li_vertical $A1 $lane_l_bot $pc
+    gums::li_vertical $A2 $nc $lane_l_top
+    gums::li_lane L $A1 $a5
+
+    # MB, master side: inverter output to the feedback gate, out on MN
+    gums::li_vertical $A6 $nc $pc
+    gums::li_lane H $a4 $A6
+    gums::via $A6 MN
+    gums::m1_track MN $A6 $B0
 
     # p2 jumper over the VPWR contact
-    gums::via $A2 MP
-    gums::via $A6 MP
-    gums::m1_track MP $A2 $A6
+    gums::via $A0 MP
+    gums::via $A4 MP
+    gums::m1_track MP $A0 $A4
 
     # RESET_B: master gate, up to MP in Z1, to the slave NAND
-    gums::via $a2 MM
-    gums::m1_track MM $a2 $Z1
+    gums::via $a3 MM
+    gums::m1_track MM $a3 $Z1
     gums::li_vertical $Z1 $lane_c_bot [expr {$pc + 0.085}]
     gums::via $Z1 MM
     gums::via $Z1 MP
@@ -263,8 +263,8 @@ proc gums::dff::wire {x} {
     gums::via $r MP
 
     # CK: master gate on MH, slave TG on ML, slave feedback on MH
-    gums::via $a3 MH
-    gums::m1_track MH $a3 $f
+    gums::via $a2 MH
+    gums::m1_track MH $a2 $f
     gums::li_vertical $K2 $nc $pc
     gums::via $K2 MH
     gums::via $K2 ML
@@ -273,8 +273,8 @@ proc gums::dff::wire {x} {
     gums::via $f MH
 
     # CKB: master gate on ML, buffer gate in lane C, slave gates on MM
-    gums::via $a5 ML
-    gums::m1_track ML $a5 $K0
+    gums::via $a0 ML
+    gums::m1_track ML $a0 $K0
     gums::li_vertical $K0 $nc $pc
     gums::via $K0 ML
     gums::li_lane C $K0 $k1
@@ -315,7 +315,7 @@ proc gums::dff::pin_spots {x} {
     set nc 0.51
     return [list \
         CLK     [list [dict get $x k0] 0.765 1.055 0.165] \
-        D       [list [dict get $x a4] 1.665 1.955 0.165] \
+        D       [list [dict get $x a1] 1.265 1.615 0.165] \
         RESET_B [list [dict get $x r]  1.665 1.955 0.165] \
         Q       [list [dict get $x O1] 1.100 1.600 right]]
 }

@@ -161,4 +161,8 @@ test tracks-5.11 {unknown layer} -body {
     gums::track_x 1 met9
 } -returnCodes error -match glob -result {*no x tracks*met9*}
 
+test tracks-6.1 {a value a tenth of a nanometre below the midpoint goes to the lower track} -body {
+    gums::snap 0.4599 0.23 0.46
+} -result 0.23
+
 tcltest::cleanupTests
