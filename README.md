@@ -11,7 +11,7 @@ Only gums_dffr_1 is drawn so far.
 
 | Cell | Function | Kit neighbour | Kit area (um2) | Drawn |
 |---|---|---|---|---|
-| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes |
+| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes, 30 sites, 37.54 um2 |
 | gums_dffr_2 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_2 | 26.28 | no |
 | gums_dffr_4 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_4 | 28.78 | no |
 | gums_dffs_1 | D flop, asynchronous set | sky130_fd_sc_hd__dfstp_1 | 26.28 | no |
@@ -25,9 +25,30 @@ Only gums_dffr_1 is drawn so far.
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
 
-## 2. Set-up
+gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
+Its device widths are first values chosen to fit the channel, and the balanced sizing comes with characterisation.
 
-On a machine with the tools of Section 3, two commands build and check the library:
+## 2. Layout
+
+Each cell is a row of gate columns between diffusion contact columns, with nfets on the bottom row and hvt pfets on the top row.
+Devices are drawn by the kit's device generator (gencell) and flattened, and the generator then draws the shared diffusion contacts, gate poly and wiring itself.
+The routing resources of a cell are listed below.
+
+| Resource | y (um) | Use |
+|---|---|---|
+| met1 track MN | 0.51 | wires over the n contacts |
+| lane L and track ML | 0.97 | poly contacts and li1 wires, met1 wires above |
+| lane C and track MM | 1.35 | li1 wires and the poly contacts of columns with wide devices, met1 wires above |
+| lane H and track MH | 1.70 and 1.75 | poly contacts and li1 wires, met1 wires just above |
+| met1 track MP | 2.21 | wires over the p contacts |
+
+A contact column whose net runs through the channel in li1 sits 0.42 um from its gates; any other sits 0.34 um from them.
+Pins are on li1 and each holds a track crossing of the kit's li1 grid (x 0.23 + 0.46i, y 0.17 + 0.34j) that can be reached from met1.
+The wiring of a family is written in its own procedure (gums/dff.tcl), apart from the device table that the CDL is written from, so that LVS compares two independent descriptions.
+
+## 3. Set-up
+
+On a machine with the tools of Section 4, two commands build and check the library:
 
 ```
 make
@@ -37,7 +58,7 @@ make check
 `make` generates every drawn cell and writes its views.
 `make check` runs the test suites (`tclsh tests/all.tcl`) and then `signoff run signoff/gums.toml`.
 
-## 3. Tools
+## 4. Tools
 
 The tools below must be on the PATH.
 
@@ -56,14 +77,14 @@ The last line of its output is the verdict.
 Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-## 4. Repository Layout
+## 5. Repository Layout
 
 The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | gums/ | generator: rules, sizing, device tables, placement, routing, view writers |
-| scripts/ | read_template.tcl, size.tcl |
+| scripts/ | read_template.tcl (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser and its decks |
 | benches/ | specification benches and their measurement procedures |
@@ -72,17 +93,20 @@ The folders are listed below.
 | tests/ | test suites, runner (all.tcl), misses.txt, cases/, fixtures/, faults/ |
 | doc/ | design review record, datasheets |
 
-## 5. Build Times
+## 6. Build Times
 
-The build times are listed below.
-The two-core figures are taken with `taskset -c 0,1`.
+The build times below were measured on an eight-core machine of this project, from a clean build folder, with `/usr/bin/time`.
+The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
-| Step | Two cores | All cores |
+| Command | Two cores | Eight cores |
 |---|---|---|
-| `make` | to be measured | to be measured |
-| `signoff run signoff/gums.toml` | to be measured | to be measured |
+| `make` | 1.7 s | 2.3 s |
+| `tclsh tests/all.tcl` | 7.4 s | 7.9 s |
+| `signoff run signoff/gums.toml` | 20.4 s | 14.4 s |
 
-## 6. Open Items
+One cell is built so far, so `make` runs one Magic process and gains nothing from more cores.
+
+## 7. Open Items
 
 Every cell, specification row, goal, fault and document that is not built or not met yet has a row with its reason in signoff/pending.
 Known failing test cases are listed with their reasons in tests/misses.txt.
