@@ -80,7 +80,8 @@ open figure stands in signoff/pending until then.
      - The generator's nfet minimum is 0.42 um, and a narrower device is
        refused.
      - tests/devices.test (0.36 um and 0.419 um must be refused, 0.42 um
-       accepted) and the generator's width check (gums::check_width). The
+       accepted) and tests/generator.test (generator-3.1, a 0.36 um nfet in
+       the sizing table stops the Magic build). The
        logic and arcs checks of every cell follow in the issue to come:
        sizing and characterisation.
    * - R6
@@ -142,7 +143,7 @@ gums_wddlff datasheet section.
        m_r and s_r rails that carry the 1 are below VDD. The worst shortfall
        is included in residual_pct under the same 10 % limit.
      - not built yet
-     - gums:spec:discharge_wddlff_*
+     - gums:spec:discharge_wddlff_1 and the other discharge rows
    * - W2
      - A minimum CLK high width found by bisection on correct capture alone
        can leave out the master clear. CK and CKD3 are then never high

@@ -131,6 +131,11 @@ toggle with D = Q_N and D_N = Q) therefore leaves the spacer after reset. This
 replaces the clear of both rails given in Architecture and Specification,
 Section 4.3 (Dual-rail register), and the Liberty and Verilog models follow it.
 
+Note that with RESET_B low and CLK high, the device that holds the false
+master rail at 1 and the nfet that clears the master in P2 act on the same
+node. The reset must win, for example by gating the clear with RESET_B, and
+the circuit that does so is chosen when the cell is drawn.
+
 The outputs during reset are listed below.
 
 .. list-table:: Outputs with RESET_B low

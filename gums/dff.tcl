@@ -209,6 +209,11 @@ proc gums::dff::gates {cell x} {
         }
         foreach {column lane side} $pads {
             if {$column ne $name} continue
+            foreach type {n p} w [list $nw $pw] dev [list $ndev $pdev] {
+                if {![gums::pad_room $lane $type $w]} {
+                    error "gums: $cell column $name: $dev ($w um) leaves no room for a poly contact in lane $lane"
+                }
+            }
             if {$split} {
                 if {$side eq "n"} {
                     gums::gate_poly $gx n $nw $gums::lane($lane)

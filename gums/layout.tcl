@@ -206,6 +206,21 @@ proc gums::gate_poly {x type width y} {
     }
 }
 
+# A poly contact must keep 0.19 um from n diffusion and 0.235 um from p
+# diffusion (licon.14, licon.9 with psdm.5a); the widest devices that leave
+# room for one in a lane follow from the lane and the row edges.
+proc gums::pad_room {lane_name type width} {
+    variable lane
+    variable licon
+    lassign [gums::row_extent $type $width] y0 y1
+    set cut0 [expr {$lane($lane_name) - $licon / 2.0}]
+    set cut1 [expr {$lane($lane_name) + $licon / 2.0}]
+    if {$type eq "n"} {
+        return [expr {$cut0 - $y1 >= 0.19 - 1e-9}]
+    }
+    return [expr {$y0 - $cut1 >= 0.235 - 1e-9}]
+}
+
 # Poly contact centred on (x, lane y): licon, poly around it, li1 pad that
 # reaches 0.08 past the cut on the left and right.
 proc gums::poly_pad {x lane_name} {

@@ -142,6 +142,18 @@ test generator-1.6 {every empty slot can be aligned, and the result is on tracks
     set result
 } -result {2 2 2}
 
+test generator-1.7 {lane L takes an nfet of 0.42 um and refuses one just wider} -body {
+    list [gums::pad_room L n 0.42] [gums::pad_room L n 0.425]
+} -result {1 0}
+
+test generator-1.8 {lane H takes a pfet of 0.42 um and refuses one just wider} -body {
+    list [gums::pad_room H p 0.42] [gums::pad_room H p 0.43]
+} -result {1 0}
+
+test generator-1.9 {lane C takes the output devices and refuses a pfet just wider} -body {
+    list [gums::pad_room C n 0.61] [gums::pad_room C p 0.775] [gums::pad_room C p 0.78]
+} -result {1 1 0}
+
 # ----------------------------------------------------------------------------
 # Magic builds
 # ----------------------------------------------------------------------------
@@ -190,6 +202,21 @@ test generator-2.7 {a pin beside a met1 wire, just far enough, is reachable} -bo
 test generator-2.4 {a pin rectangle off every track is caught by the crossing check} -body {
     on_track_crossing {{0.30 0.30 0.40 0.45}}
 } -result 0
+
+test generator-3.2 {an nfet too wide for its poly contact lane stops the build} -body {
+    set tree [file join [tcltest::temporaryDirectory] wide_tree]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $root gums] [file join $root scripts] $tree
+    set sizing [file join $tree gums sizing.tcl]
+    set text [read [set handle [open $sizing]]][close $handle]
+    regsub {clk1_n  0\.42} $text {clk1_n  0.45} text
+    set handle [open $sizing w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [build_cell $tree gums_dffr_1] code output
+    list $code [regexp {column k0: MN_ckb \(0.45 um\) leaves no room} $output]
+} -result {1 1}
 
 test generator-3.1 {a 0.36 um nfet in the sizing table stops the build} -body {
     set tree [file join [tcltest::temporaryDirectory] narrow_tree]
