@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := gums_dffr_1
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds the sky130A kit)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard gums/*.tcl) scripts/build_cell.tcl

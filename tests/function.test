@@ -6,7 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+set pdk $env(PDK_ROOT)
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gums_function_[pid]]
 file delete -force $scratch
 file mkdir $scratch

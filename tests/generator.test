@@ -15,7 +15,8 @@ file delete -force $scratch
 file mkdir $scratch
 tcltest::configure -tmpdir $scratch
 
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+set pdk $env(PDK_ROOT)
 set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 
 # Runs the cell build of a source tree in a fresh folder; returns
