@@ -100,9 +100,10 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 | Command | Two cores | Eight cores |
 |---|---|---|
-| `make` | 1.7 s | 2.3 s |
-| `tclsh tests/all.tcl` | 7.4 s | 7.9 s |
-| `signoff run signoff/gums.toml` | 20.4 s | 14.4 s |
+| `make` | 2.1 s | 2.1 s |
+| `tclsh tests/all.tcl` | 21.8 s | 21.0 s |
+| `signoff run signoff/gums.toml` | 15.7 s | 12.5 s |
+| `bash .ci/run` on a fresh clone | CI_TWO | CI_ALL |
 
 One cell is built so far, so `make` runs one Magic process and gains nothing from more cores.
 
