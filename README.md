@@ -103,7 +103,7 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 | `make` | 2.1 s | 2.1 s |
 | `tclsh tests/all.tcl` | 21.8 s | 21.0 s |
 | `signoff run signoff/gums.toml` | 15.7 s | 12.5 s |
-| `bash .ci/run` on a fresh clone | CI_TWO | CI_ALL |
+| `bash .ci/run` on a fresh clone | 39.2 s | 36.5 s |
 
 One cell is built so far, so `make` runs one Magic process and gains nothing from more cores.
 
