@@ -40,11 +40,6 @@ namespace eval gums {
     variable half_narrow  0.340
 }
 
-proc gums::fmt {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
 proc gums::setbox {x0 y0 x1 y1} {
     if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
     if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
@@ -78,7 +73,7 @@ proc gums::template {width} {
     gums::rect nwell [dict get $nwell left] [dict get $nwell bottom] \
         [expr {$width + [dict get $nwell right]}] [dict get $nwell top]
     gums::rect pwell 0 [dict get [gums::rule rail VGND li1] bottom] $width \
-        [expr {[dict get $nwell bottom] - 0.305}]
+        [dict get [gums::rule layer nsdm] top]
     foreach implant {nsdm psdm hvtp} hint {NSDM PSDM HVTP} {
         set extent [gums::rule layer $implant]
         set box [list \
@@ -260,10 +255,6 @@ proc gums::m1_track {track_name x0 x1} {
     set reach [expr {$m1_pad_long / 2.0}]
     gums::rect metal1 [expr {min($x0, $x1) - $reach}] [expr {$y - $m1_width / 2.0}] \
         [expr {max($x0, $x1) + $reach}] [expr {$y + $m1_width / 2.0}]
-}
-
-proc gums::m1_vertical {x y0 y1} {
-    gums::rect metal1 [expr {$x - 0.07}] $y0 [expr {$x + 0.07}] $y1
 }
 
 # li1 to met1 via at (x, track y), with its met1 landing pad
