@@ -32,7 +32,7 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: $(SOURCES)
 build/cdl/%.cdl: gums/netlist.tcl gums/sizing.tcl gums/devices.tcl gums/cdl.tcl scripts/write_cdl.tcl
 	tclsh scripts/write_cdl.tcl build/cdl $*
 
-# Committed views, renewed on request and compared in the tests
+# Committed views, renewed on request; signoff compares them with build/
 views: all
 	cp $(CDL) cdl/
 	cp $(LEF) lef/

@@ -126,8 +126,8 @@ proc gums::dff::build {cell} {
     variable start
     variable slots
 
-    set slots [gums::dff::align $start $slots]
-    set x [gums::dff::positions [dict get $slots start] $slots]
+    set aligned [gums::dff::align $start $slots]
+    set x [gums::dff::positions [dict get $aligned start] $aligned]
     set width [gums::dff::cell_width $x]
 
     # Devices

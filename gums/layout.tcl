@@ -7,7 +7,8 @@ namespace eval gums {
     variable grid 0.005
 
     # Channel lanes between the n and p rows. A lane holds li1 wires and the
-    # poly contacts of the gates; each lane has a met1 track on the same y.
+    # poly contacts of the gates. Lanes L and C have their met1 track on the
+    # same y; track MH sits 0.05 um above lane H, whose pads reach up to it.
     variable lane
     array set lane {
         L  0.970
@@ -29,7 +30,6 @@ namespace eval gums {
 
     # Contact and wire sizes
     variable licon        0.170
-    variable li_width     0.170
     variable m1_pad_long  0.290
     variable m1_pad_short 0.230
     variable m1_width     0.230
@@ -158,7 +158,6 @@ proc gums::diff_contact {type x left_width right_width net reach} {
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set gate_edge [expr {$reach - 0.075}]
 
-    set widest [expr {max($left_width, $right_width)}]
     set narrow [expr {$left_width == 0 ? $right_width :
                       ($right_width == 0 ? $left_width : min($left_width, $right_width))}]
     set x0 [expr {$left_width  > 0 ? $x - $gate_edge : $x - $diff_end}]

@@ -204,34 +204,34 @@ test generator-2.4 {a pin rectangle off every track is caught by the crossing ch
     on_track_crossing {{0.30 0.30 0.40 0.45}}
 } -result 0
 
-test generator-3.2 {an nfet too wide for its poly contact lane stops the build} -body {
-    set tree [file join [tcltest::temporaryDirectory] wide_tree]
+# A copy of the generator whose sizing table has one width changed
+proc sized_tree {name pattern replacement} {
+    global root
+    set tree [file join [tcltest::temporaryDirectory] $name]
     file delete -force $tree
     file mkdir $tree
     file copy [file join $root gums] [file join $root scripts] $tree
     set sizing [file join $tree gums sizing.tcl]
     set text [read [set handle [open $sizing]]][close $handle]
-    regsub {clk1_n  0\.42} $text {clk1_n  0.45} text
+    if {![regsub $pattern $text $replacement text]} {
+        error "sizing table has no '$pattern'"
+    }
     set handle [open $sizing w]
     puts -nonewline $handle $text
     close $handle
-    lassign [build_cell $tree gums_dffr_1] code output
-    list $code [regexp {column k0: MN_ckb \(0.45 um\) leaves no room} $output]
-} -result {1 1}
+    return $tree
+}
 
 test generator-3.1 {a 0.36 um nfet in the sizing table stops the build} -body {
-    set tree [file join [tcltest::temporaryDirectory] narrow_tree]
-    file delete -force $tree
-    file mkdir $tree
-    file copy [file join $root gums] [file join $root scripts] $tree
-    set sizing [file join $tree gums sizing.tcl]
-    set text [read [set handle [open $sizing]]][close $handle]
-    regsub {min_n   0\.42} $text {min_n   0.36} text
-    set handle [open $sizing w]
-    puts -nonewline $handle $text
-    close $handle
+    set tree [sized_tree narrow_tree {min_n   0\.42} {min_n   0.36}]
     lassign [build_cell $tree gums_dffr_1] code output
     list $code [regexp {below the minimum 0.42 um} $output]
+} -result {1 1}
+
+test generator-3.2 {an nfet too wide for its poly contact lane stops the build} -body {
+    set tree [sized_tree wide_tree {clk1_n  0\.42} {clk1_n  0.45}]
+    lassign [build_cell $tree gums_dffr_1] code output
+    list $code [regexp {column k0: MN_ckb \(0.45 um\) leaves no room} $output]
 } -result {1 1}
 
 foreach leftover [glob -nocomplain -directory $scratch *] { file delete -force $leftover }
