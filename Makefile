@@ -23,7 +23,7 @@ all: $(GDS) $(LEF) $(CDL)
 build/gds/%.gds build/lef/%.lef build/mag/%.mag: $(SOURCES)
 	@mkdir -p build/work/$* build/gds build/lef build/mag
 	cd build/work/$* && GUMS_CELL=$* GUMS_OUT=. $(MAGIC) $(CURDIR)/scripts/build_cell.tcl > build.log 2>&1 \
-	  || { tail -20 build/work/$*/build.log; exit 1; }
+	  || { grep "^gums:" build.log || tail -20 build.log; exit 1; }
 	@grep "^gums:" build/work/$*/build.log
 	cp build/work/$*/$*.gds build/gds/
 	cp build/work/$*/$*.lef build/lef/

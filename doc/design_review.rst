@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Findings of the plan reviews and their tests
+.. ----------------------------------------------------------------------------
+
 =========================
 GUMS Design Review Record
 =========================

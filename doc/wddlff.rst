@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. wddlff.rst    Dual-rail register, design notes
+.. ----------------------------------------------------------------------------
+
 ==============================
 gums_wddlff Dual-Rail Register
 ==============================

@@ -48,7 +48,7 @@ namespace eval gums::dff {
     # Gate contacts: column, lane, and for split gates the side (n or p)
     variable pads {
         a0 L both   a1 C both   a2 H both   a3 C both   a4 H both   a5 L both
-        k0 L both   k1 C both
+        k0 C both   k1 H both
         t  L n      t  H p      f  L n      f  H p
         g  C both   r  H both   s  L both   o  C both
     }
@@ -201,7 +201,10 @@ proc gums::dff::gates {cell x} {
         set n [gums::device $cell $ndev]
         set pw [dict get $p w]
         set nw [dict get $n w]
-        set split [expr {[dict get $p g] ne [dict get $n g]}]
+        set split 0
+        foreach {column lane side} $pads {
+            if {$column eq $name && $side ne "both"} { set split 1 }
+        }
         if {!$split} {
             lassign [gums::row_extent n $nw] - ntop
             lassign [gums::row_extent p $pw] pbottom -
@@ -250,12 +253,12 @@ proc gums::dff::wire {x} {
     gums::li_vertical $A6 $nc $pc
     gums::li_lane H $a4 $A6
     gums::via $A6 MN
-    gums::m1_track MN $A6 $B0
+    gums::m1_track MN $A6 $B0 $gums::m1_narrow
 
     # p2 jumper over the VPWR contact
     gums::via $A0 MP
     gums::via $A4 MP
-    gums::m1_track MP $A0 $A4
+    gums::m1_track MP $A0 $A4 $gums::m1_narrow
 
     # RESET_B: master gate, up to MP in Z1, to the slave NAND
     gums::via $a3 MM
@@ -277,12 +280,13 @@ proc gums::dff::wire {x} {
     gums::via $t ML
     gums::via $f MH
 
-    # CKB: master gate on ML, buffer gate in lane C, slave gates on MM
+    # CKB: master gate on ML, buffer gate in lane H, slave gates on MM
     gums::via $a0 ML
     gums::m1_track ML $a0 $K0
     gums::li_vertical $K0 $nc $pc
     gums::via $K0 ML
-    gums::li_lane C $K0 $k1
+    gums::li_lane H $K0 $k1
+    gums::li_vertical $k1 $lane_c_bot $lane_h_top
     gums::via $k1 MM
     gums::m1_track MM $k1 $f
     gums::li_vertical $t $lane_c_bot $lane_h_top
@@ -319,10 +323,10 @@ proc gums::dff::wire {x} {
 proc gums::dff::pin_spots {x} {
     set nc 0.51
     return [list \
-        CLK     [list [dict get $x k0] 0.765 1.055 0.165] \
-        D       [list [dict get $x a1] 1.265 1.615 0.165] \
+        CLK     [list [dict get $x k0] 0.765 1.435 0.165] \
+        D       [list [dict get $x a1] 1.265 1.955 0.165] \
         RESET_B [list [dict get $x r]  1.665 1.955 0.165] \
-        Q       [list [dict get $x O1] 1.100 1.600 right]]
+        Q       [list [dict get $x O1] 1.100 1.700 right]]
 }
 
 proc gums::dff::place_pins {x} {

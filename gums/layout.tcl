@@ -33,6 +33,7 @@ namespace eval gums {
     variable m1_pad_long  0.290
     variable m1_pad_short 0.230
     variable m1_width     0.230
+    variable m1_narrow    0.140
     variable diff_end     0.145
     # Half pitches, contact to gate: the wide one leaves room for a channel
     # li1 wire in the contact column beside a poly contact.
@@ -246,14 +247,17 @@ proc gums::li_lane {lane_name x0 x1} {
         [expr {max($x0, $x1) + 0.085}] [expr {$y + 0.085}]
 }
 
-proc gums::m1_track {track_name x0 x1} {
+# A narrow wire keeps the met1 tracks beside it open for the router's
+# via pads; its ends still need the vias' own pads.
+proc gums::m1_track {track_name x0 x1 {width ""}} {
     variable track
     variable m1_width
     variable m1_pad_long
+    if {$width eq ""} { set width $m1_width }
     set y $track($track_name)
     set reach [expr {$m1_pad_long / 2.0}]
-    gums::rect metal1 [expr {min($x0, $x1) - $reach}] [expr {$y - $m1_width / 2.0}] \
-        [expr {max($x0, $x1) + $reach}] [expr {$y + $m1_width / 2.0}]
+    gums::rect metal1 [expr {min($x0, $x1) - $reach}] [expr {$y - $width / 2.0}] \
+        [expr {max($x0, $x1) + $reach}] [expr {$y + $width / 2.0}]
 }
 
 # li1 to met1 via at (x, track y), with its met1 landing pad

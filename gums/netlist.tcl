@@ -68,7 +68,7 @@ proc gums::dffr_table {} {
 
         MN_ss   n  SB   S        n4    nand_n
         MN_sr   n  n4   RESET_B  VGND  nand_n
-        MP_ss   p  SB   S        VPWR  min_p
+        MP_ss   p  SB   S        VPWR  nand_p
         MP_sr   p  SB   RESET_B  VPWR  min_p
 
         MN_sf   n  n5   CKB      S     min_n

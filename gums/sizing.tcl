@@ -11,7 +11,7 @@ namespace eval gums {
         clk2_n  0.42   clk2_p  0.42
         min_n   0.42   min_p   0.42
         fwd_n   0.42   fwd_p   0.42
-        nand_n  0.42
+        nand_n  0.42   nand_p  0.42
         out_n   0.61   out_p   0.75
     }
 }

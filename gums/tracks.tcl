@@ -25,8 +25,8 @@ proc gums::track_number {what value} {
     return [expr {double($value)}]
 }
 
-# Values are rounded to the nearest nanometre before snapping, so a value
-# within half a nanometre of a midpoint counts as the midpoint.
+# snap_down and snap_up round the value to the nearest nanometre first, so a
+# value within half a nanometre of a track counts as on it.
 proc gums::to_nm {what value} {
     return [expr {round([gums::track_number $what $value] * 1000.0)}]
 }
@@ -66,12 +66,15 @@ proc gums::track_below {value_nm offset_nm pitch_nm} {
     return [expr {($value_nm - $offset_nm) / $pitch_nm}]
 }
 
+# The nearer track is picked on the unrounded value, and a midpoint goes up.
+# A value within 5e-7 nm of a midpoint counts as the midpoint, because a
+# computed midpoint such as 0.1 + 0.36 lands just below it in floating point.
 proc gums::snap {value offset pitch} {
     lassign [gums::grid_nm $offset $pitch] offset_nm pitch_nm
-    set value_nm [gums::to_nm value $value]
-    set index [gums::track_below $value_nm $offset_nm $pitch_nm]
+    set value_nm [expr {[gums::track_number value $value] * 1000.0}]
+    set index [expr {entier(floor(($value_nm - $offset_nm) / $pitch_nm))}]
     set rest [expr {$value_nm - $offset_nm - $index * $pitch_nm}]
-    if {2 * $rest >= $pitch_nm} { incr index }
+    if {2.0 * $rest >= $pitch_nm - 1e-6} { incr index }
     return [gums::from_nm [expr {$offset_nm + $index * $pitch_nm}]]
 }
 

@@ -75,7 +75,8 @@ while {[llength $argv] > 0} {
     }
     set argv [lrange $argv 2 end]
 }
-if {![string is integer -strict $timeout] || $timeout <= 0} {
+# Decimal only: Tcl would read 010 as octal 8 and 0x10 as 16.
+if {![regexp {^[1-9][0-9]*$} $timeout]} {
     problem "timeout '$timeout' is not a whole number of seconds"
     finish
 }

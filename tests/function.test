@@ -20,8 +20,23 @@ set high 1.62
 # RESET_B is low from 62 to 66 ns while CLK rises at 65 ns.
 set expected {q_9 1 q_24 1 q_29 0 q_39 1 q_61 1 q_63 0 q_68 0 q_74 0 q_79 1}
 
+# The netlist is extracted from build/, which must be newer than every
+# generator source, so that a stale layout is never judged.
+proc check_fresh {{root ""}} {
+    if {$root eq ""} { set root $::root }
+    set layout [file join $root build gds gums_dffr_1.gds]
+    if {![file exists $layout]} { error "no layout $layout; run make" }
+    set built [file mtime $layout]
+    foreach source [concat [glob [file join $root gums *.tcl]] [file join $root scripts build_cell.tcl]] {
+        if {[file mtime $source] > $built} {
+            error "[file tail $source] is newer than build/gds/gums_dffr_1.gds; run make"
+        }
+    }
+}
+
 proc extract {} {
     global root
+    check_fresh
     set netlist [file join $root build extracted gums_dffr_1.spice]
     exec sh -c "cd [list $root] && signoff extract signoff/gums.toml gums_dffr_1" 2>@1
     if {![file exists $netlist]} { error "no extracted netlist" }
@@ -89,6 +104,20 @@ test function-2.6 {a missing netlist stops the simulation without levels} -body 
     set output [run_deck [file join $scratch missing.spice]]
     levels $output q_9
 } -returnCodes error -match glob -result {*no value for q_9*}
+
+test function-3.1 {a generator source newer than the layout stops the test} -body {
+    set tree [file join $scratch stale]
+    file mkdir [file join $tree build gds] [file join $tree gums] [file join $tree scripts]
+    foreach path {build/gds/gums_dffr_1.gds scripts/build_cell.tcl gums/dff.tcl} {
+        close [open [file join $tree $path] w]
+    }
+    file mtime [file join $tree build gds gums_dffr_1.gds] [expr {[clock seconds] - 60}]
+    check_fresh $tree
+} -returnCodes error -result {dff.tcl is newer than build/gds/gums_dffr_1.gds; run make}
+
+test function-3.2 {a missing layout stops the test} -body {
+    check_fresh [file join $scratch nothing]
+} -returnCodes error -match glob -result {no layout */nothing/build/gds/gums_dffr_1.gds; run make}
 
 cleanupTests
 file delete -force $scratch

@@ -67,41 +67,83 @@ proc on_track_crossing {rects} {
     return 0
 }
 
-# 1 when the router can land on the pin: the pin has met1 of its own, or a
-# licon-sized via fits in one of its li1 rects with a met1 pad (0.29 by 0.23)
-# that keeps 0.14 um from every other met1 shape of the LEF.
-proc pin_accessible {lef pin} {
+# met1 rectangles of a LEF: a dict from pin name (or OBS) to its rects
+proc met1_rects {lef} {
     set text [read [set handle [open $lef]]][close $handle]
-    regexp "PIN $pin\n(.*?)END $pin\n" $text -> body
-    if {[regexp {LAYER met1} $body]} { return 1 }
-    set others {}
+    set shapes [dict create]
+    set owner ""
     set layer ""
     foreach line [split $text \n] {
-        if {[regexp {PIN (\S+)} $line -> name]} { set current $name }
-        if {[regexp {^  OBS} $line]} { set current OBS }
+        if {[regexp {^\s*PIN (\S+)} $line -> name]} { set owner $name }
+        if {[regexp {^\s*OBS} $line]} { set owner OBS }
         if {[regexp {LAYER (\S+)} $line -> layer]} continue
         if {$layer eq "met1" && [regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $line -> x0 y0 x1 y1]} {
-            lappend others [list $x0 $y0 $x1 $y1]
+            dict lappend shapes $owner [list $x0 $y0 $x1 $y1]
         }
     }
-    foreach rect [pin_rects $lef $pin] {
-        lassign $rect x0 y0 x1 y1
-        for {set x [expr {$x0 + 0.085}]} {$x <= $x1 - 0.085 + 1e-6} {set x [expr {$x + 0.005}]} {
-            for {set y [expr {$y0 + 0.085}]} {$y <= $y1 - 0.085 + 1e-6} {set y [expr {$y + 0.005}]} {
-                foreach {half_x half_y} {0.145 0.115 0.115 0.145} {
-                    set clear 1
-                    foreach other $others {
-                        lassign $other ox0 oy0 ox1 oy1
-                        set dx [expr {max($ox0 - ($x + $half_x), ($x - $half_x) - $ox1, 0)}]
-                        set dy [expr {max($oy0 - ($y + $half_y), ($y - $half_y) - $oy1, 0)}]
-                        if {hypot($dx, $dy) < 0.14 - 1e-6} { set clear 0; break }
-                    }
-                    if {$clear} { return 1 }
+    return $shapes
+}
+
+proc inside {x0 y0 x1 y1 rects} {
+    foreach rect $rects {
+        lassign $rect rx0 ry0 rx1 ry1
+        if {$x0 >= $rx0 - 1e-6 && $y0 >= $ry0 - 1e-6 && $x1 <= $rx1 + 1e-6 && $y1 <= $ry1 + 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc clear_of {x0 y0 x1 y1 rects} {
+    foreach rect $rects {
+        lassign $rect ox0 oy0 ox1 oy1
+        set dx [expr {max($ox0 - $x1, $x0 - $ox1, 0)}]
+        set dy [expr {max($oy0 - $y1, $y0 - $oy1, 0)}]
+        if {hypot($dx, $dy) < 0.14 - 1e-6} { return 0 }
+    }
+    return 1
+}
+
+# On-track access points of a pin: li1 grid x (0.23 + 0.46i) on a met1
+# track y (0.17 + 0.34k) where an mcon fits in the pin's li1, or the pin's
+# own met1 holds a via pad, and a met1 pad of 0.29 by 0.23, in either
+# direction, keeps 0.14 um from the met1 of every other net.
+proc access_points {lef pin} {
+    set li [pin_rects $lef $pin]
+    set metal [met1_rects $lef]
+    set own [expr {[dict exists $metal $pin] ? [dict get $metal $pin] : {}}]
+    set others {}
+    dict for {owner rects} $metal {
+        if {$owner ne $pin} { lappend others {*}$rects }
+    }
+    set points {}
+    for {set i 0} {$i < 80} {incr i} {
+        set x [expr {0.23 + 0.46 * $i}]
+        for {set k 0} {$k < 9} {incr k} {
+            set y [expr {0.17 + 0.34 * $k}]
+            set landed [inside [expr {$x - 0.085}] [expr {$y - 0.085}] \
+                            [expr {$x + 0.085}] [expr {$y + 0.085}] $li]
+            foreach {half_x half_y} {0.145 0.115 0.115 0.145} {
+                set pad [list [expr {$x - $half_x}] [expr {$y - $half_y}] \
+                             [expr {$x + $half_x}] [expr {$y + $half_y}]]
+                if {!$landed && ![inside {*}$pad $own]} continue
+                if {[clear_of {*}$pad $others]} {
+                    lappend points [list [format %.2f $x] [format %.2f $y]]
+                    break
                 }
             }
         }
     }
-    return 0
+    return $points
+}
+
+# A LEF of one pin A on li1 and one met1 obstruction, for the access cases
+proc access_lef {name pin_rect obs_rect} {
+    set lef [file join [tcltest::temporaryDirectory] $name.lef]
+    set handle [open $lef w]
+    puts $handle "  PIN A\n    PORT\n      LAYER li1 ;\n        RECT $pin_rect ;\n    END\n  END A\n  OBS\n      LAYER met1 ;\n        RECT $obs_rect ;\n  END"
+    close $handle
+    return $lef
 }
 
 # ----------------------------------------------------------------------------
@@ -179,26 +221,32 @@ foreach pin {CLK D RESET_B Q} {
 }
 
 foreach pin {CLK D RESET_B Q} {
-    test generator-2.5.$pin "pin $pin can be reached from met1" -body {
-        pin_accessible [file join $::built gums_dffr_1.lef] $pin
+    test generator-2.5.$pin "pin $pin offers two on-track access points" -body {
+        expr {[llength [access_points [file join $::built gums_dffr_1.lef] $pin]] >= 2}
     } -result 1
 }
 
-test generator-2.6 {a pin with met1 just too close above is caught by the access check} -body {
-    set lef [file join [tcltest::temporaryDirectory] covered.lef]
-    set handle [open $lef w]
-    puts $handle "  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 1.000 1.000 1.330 1.170 ;\n    END\n  END A\n  OBS\n      LAYER met1 ;\n        RECT 0.000 1.335 3.000 1.565 ;\n  END"
-    close $handle
-    pin_accessible $lef A
-} -result 0
+test generator-2.6 {a pad 0.139 um from met1 is no access point, one 0.14 um away is} -body {
+    # The crossing (1.15, 1.19) has its pad top at 1.305 in the 0.23 direction.
+    list [access_points [access_lef near {1.065 1.105 1.235 1.275} {0.0 1.444 3.0 1.674}] A] \
+         [access_points [access_lef far  {1.065 1.105 1.235 1.275} {0.0 1.445 3.0 1.675}] A]
+} -result {{} {{1.15 1.19}}}
 
-test generator-2.7 {a pin beside a met1 wire, just far enough, is reachable} -body {
-    set lef [file join [tcltest::temporaryDirectory] beside.lef]
+test generator-2.7 {a li1 piece that misses the track x by 5 nm offers no point} -body {
+    access_points [access_lef off {1.07 1.105 1.24 1.275} {0.0 2.0 3.0 2.23}] A
+} -result {}
+
+test generator-2.8 {a piece over two crossings, one of them covered, offers the other} -body {
+    access_points [access_lef two {1.065 1.105 1.235 1.615} {1.0 1.6 3.0 1.83}] A
+} -result {{1.15 1.19}}
+
+test generator-2.9 {met1 of the pin itself holds access points and blocks nothing} -body {
+    set lef [file join [tcltest::temporaryDirectory] own.lef]
     set handle [open $lef w]
-    puts $handle "  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 1.000 1.000 1.330 1.170 ;\n    END\n  END A\n  OBS\n      LAYER met1 ;\n        RECT 0.000 1.345 3.000 1.575 ;\n  END"
+    puts $handle "  PIN A\n    PORT\n      LAYER met1 ;\n        RECT 0.9 2.095 1.9 2.325 ;\n    END\n  END A"
     close $handle
-    pin_accessible $lef A
-} -result 1
+    access_points $lef A
+} -result {{1.15 2.21} {1.61 2.21}}
 
 test generator-2.4 {a pin rectangle off every track is caught by the crossing check} -body {
     on_track_crossing {{0.30 0.30 0.40 0.45}}
@@ -229,10 +277,67 @@ test generator-3.1 {a 0.36 um nfet in the sizing table stops the build} -body {
 } -result {1 1}
 
 test generator-3.2 {an nfet too wide for its poly contact lane stops the build} -body {
-    set tree [sized_tree wide_tree {clk1_n  0\.42} {clk1_n  0.45}]
+    set tree [sized_tree wide_tree {min_n   0\.42} {min_n   0.45}]
     lassign [build_cell $tree gums_dffr_1] code output
-    list $code [regexp {column k0: MN_ckb \(0.45 um\) leaves no room} $output]
+    list $code [regexp {column a0: MN_mi \(0.45 um\) leaves no room} $output]
 } -result {1 1}
+
+# Contact cuts of one layer in a .mag file, in um
+proc mag_rects {mag layer} {
+    set text [read [set handle [open $mag]]][close $handle]
+    set rects {}
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            lappend rects [lmap value [list $x0 $y0 $x1 $y1] { expr {$value * 0.005} }]
+        }
+    }
+    return $rects
+}
+
+# Column K1 sits between the CLK inverter (left) and the CK inverter (right).
+# With the left nfet at 0.50 um and the right one at 0.42 um, the cuts must
+# end 0.06 um inside the narrower device: 0.275 + 0.42 - 0.06 = 0.635 um.
+test generator-3.3 {a contact between a wide and a narrower device on its right fits the narrower} -body {
+    set tree [sized_tree right_tree {clk1_n  0\.42} {clk1_n  0.50}]
+    lassign [build_cell $tree gums_dffr_1] code output out
+    set aligned [gums::dff::align $gums::dff::start $gums::dff::slots]
+    set column [dict get [gums::dff::positions [dict get $aligned start] $aligned] K1]
+    set tops {}
+    foreach rect [mag_rects [file join $out gums_dffr_1.mag] ndiffc] {
+        lassign $rect x0 y0 x1 y1
+        if {abs(($x0 + $x1) / 2.0 - $column) < 1e-6} { lappend tops [format %.3f $y1] }
+    }
+    list $code [regexp {magic drc 0\M} $output] $tops
+} -result {0 1 0.635}
+
+# A copy of the whole project with one source edited
+proc edited_project {name file pattern replacement} {
+    global root
+    set tree [file join [tcltest::temporaryDirectory] $name]
+    file delete -force $tree
+    file mkdir $tree
+    foreach part {Makefile gums scripts signoff cdl lef} {
+        file copy [file join $root $part] $tree
+    }
+    set path [file join $tree $file]
+    set text [read [set handle [open $path]]][close $handle]
+    if {![regsub $pattern $text $replacement text]} {
+        error "$file has no '$pattern'"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $tree
+}
+
+test generator-3.4 {a li1 sliver under the minimum width stops make with Magic's count} -body {
+    set tree [edited_project sliver gums/dff.tcl {\n    # Q\n} "\n    gums::rect locali 0.30 1.30 0.35 1.40\n    # Q\n"]
+    set code [catch {exec make -C $tree build/gds/gums_dffr_1.gds 2>@1} output]
+    list $code [regexp {gums: gums_dffr_1 failed: Magic finds [1-9][0-9]* rule errors} $output] \
+        [file exists [file join $tree build gds gums_dffr_1.gds]]
+} -result {1 1 0}
 
 foreach leftover [glob -nocomplain -directory $scratch *] { file delete -force $leftover }
 cleanupTests

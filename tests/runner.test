@@ -36,6 +36,24 @@ proc says {output text} {
     expr {[string first $text $output] >= 0}
 }
 
+# The runner's own complaints: every line that is not a suite line, an
+# indented report line or the closing line.
+proc complaints {output} {
+    set lines {}
+    foreach line [split [string trimright $output \n] \n] {
+        if {![regexp {^(suite \S+: |    |\d+ passed, \d+ failed$)} $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Runs the runner and returns {exit_code closing_line complaints}.
+proc judged {args} {
+    lassign [run_cases {*}$args] code closing output
+    list $code $closing [complaints $output]
+}
+
 # ----------------------------------------------------------------------------
 # Suites
 # ----------------------------------------------------------------------------
@@ -95,6 +113,26 @@ test runner-1.12 {folder with no suites} -body {
     list $code $closing [says $output "no suites in"]
 } -result {1 {0 passed, 0 failed} 1}
 
+test runner-1.13 {test name used twice} -body {
+    judged -misses $cases/none.txt duplicate.test
+} -result {1 {2 passed, 0 failed} {{duplicate: duplicate::duplicate-1.1 appears twice}}}
+
+test runner-1.14 {exit status 2 after passing tests is a crash} -body {
+    judged -misses $cases/none.txt status.test
+} -result {1 {1 passed, 1 failed} {{crash: status.test exit code 2}}}
+
+test runner-1.15 {exit status 1 without a failed test is a crash} -body {
+    judged -misses $cases/none.txt statusone.test
+} -result {1 {1 passed, 1 failed} {{crash: statusone.test exit code 1}}}
+
+test runner-1.16 {suite without tests is a crash} -body {
+    judged -misses $cases/none.txt notests.test
+} -result {1 {0 passed, 1 failed} {{crash: notests.test has no tests}}}
+
+test runner-1.17 {test that starts and never ends is a crash} -body {
+    judged -misses $cases/none.txt unended.test
+} -result {1 {1 passed, 1 failed} {{crash: unended.test unended-1.2 started and never ended}}}
+
 # ----------------------------------------------------------------------------
 # Misses file
 # ----------------------------------------------------------------------------
@@ -143,5 +181,37 @@ test runner-2.7 {the project's own misses file reads cleanly} -body {
     close $channel
     set bad
 } -result {}
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+test runner-3.1 {zero timeout} -body {
+    judged -timeout 0 good.test
+} -result {1 {0 passed, 0 failed} {{timeout '0' is not a whole number of seconds}}}
+
+test runner-3.2 {negative timeout} -body {
+    judged -timeout -1 good.test
+} -result {1 {0 passed, 0 failed} {{timeout '-1' is not a whole number of seconds}}}
+
+test runner-3.3 {garbled timeout} -body {
+    judged -timeout abc good.test
+} -result {1 {0 passed, 0 failed} {{timeout 'abc' is not a whole number of seconds}}}
+
+test runner-3.4 {fractional timeout} -body {
+    judged -timeout 1.5 good.test
+} -result {1 {0 passed, 0 failed} {{timeout '1.5' is not a whole number of seconds}}}
+
+test runner-3.5 {octal and hexadecimal timeouts} -body {
+    list [judged -timeout 010 good.test] [judged -timeout 0x10 good.test]
+} -result {{1 {0 passed, 0 failed} {{timeout '010' is not a whole number of seconds}}} {1 {0 passed, 0 failed} {{timeout '0x10' is not a whole number of seconds}}}}
+
+test runner-3.6 {timeout without a value} -body {
+    judged -timeout
+} -result {1 {0 passed, 0 failed} {{usage: tclsh tests/all.tcl ?-dir TESTS? ?-misses FILE? ?-timeout SECONDS? ?SUITE.test ...?}}}
+
+test runner-3.7 {one second is the shortest timeout} -body {
+    judged -misses $cases/none.txt -timeout 1 good.test
+} -result {0 {2 passed, 0 failed} {}}
 
 cleanupTests

@@ -8,6 +8,14 @@ namespace import ::tcltest::test
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gums tracks.tcl]
 
+# Error message of a command that must fail
+proc refusal {args} {
+    if {[catch {uplevel 1 $args} message]} {
+        return $message
+    }
+    return "no error: $message"
+}
+
 # ----------------------------------------------------------------------------
 # Nearest track
 # ----------------------------------------------------------------------------
@@ -115,54 +123,102 @@ test tracks-4.4 {every li1 x track is on track} -body {
 
 test tracks-5.1 {garbled value} -body {
     gums::snap abc 0.23 0.46
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {gums: value 'abc' is not a number}
 
 test tracks-5.2 {empty value} -body {
     gums::snap {} 0.23 0.46
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {gums: value '' is not a number}
 
 test tracks-5.3 {value with a leading zero, which Tcl reads as octal} -body {
     gums::snap 010 0.23 0.46
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {gums: value '010' is not a number}
 
 test tracks-5.4 {garbled value in on_track} -body {
     gums::on_track 0.2x3 0.23 0.46
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {gums: value '0.2x3' is not a number}
 
 test tracks-5.5 {zero pitch} -body {
     gums::snap 0.5 0.23 0
-} -returnCodes error -match glob -result {*pitch*not positive*}
+} -returnCodes error -result {gums: track pitch 0 um is not positive}
 
 test tracks-5.6 {negative pitch} -body {
     gums::snap 0.5 0.23 -0.46
-} -returnCodes error -match glob -result {*pitch*not positive*}
+} -returnCodes error -result {gums: track pitch -0.46 um is not positive}
 
 test tracks-5.7 {zero pitch in on_track, snap_down and snap_up} -body {
-    set codes {}
-    foreach command {on_track snap_down snap_up} {
-        lappend codes [catch {gums::$command 0.5 0.23 0}]
-    }
-    set codes
-} -result {1 1 1}
+    list [refusal gums::on_track 0.5 0.23 0] [refusal gums::snap_down 0.5 0.23 0] \
+         [refusal gums::snap_up 0.5 0.23 0]
+} -result {{gums: track pitch 0 um is not positive} {gums: track pitch 0 um is not positive} {gums: track pitch 0 um is not positive}}
 
 test tracks-5.8 {pitch below one nanometre} -body {
     gums::snap 0.5 0.23 0.0004
-} -returnCodes error -match glob -result {*pitch*}
+} -returnCodes error -result {gums: track pitch 0.0004 um is not on the 1 nm grid}
 
 test tracks-5.9 {garbled pitch} -body {
     gums::snap 0.5 0.23 pitch
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {gums: track pitch 'pitch' is not a number}
 
 test tracks-5.10 {garbled and fractional track index} -body {
-    list [catch {gums::track_x one}] [catch {gums::track_y 1.5}]
-} -result {1 1}
+    list [refusal gums::track_x one] [refusal gums::track_y 1.5]
+} -result {{gums: track index 'one' is not an integer} {gums: track index '1.5' is not an integer}}
 
 test tracks-5.11 {unknown layer} -body {
     gums::track_x 1 met9
-} -returnCodes error -match glob -result {*no x tracks*met9*}
+} -returnCodes error -result {gums: no x tracks for layer 'met9'}
+
+test tracks-5.12 {offset off the 1 nm grid} -body {
+    gums::snap 0.5 0.2305 0.46
+} -returnCodes error -result {gums: track offset 0.2305 um is not on the 1 nm grid}
+
+test tracks-5.13 {pitch off the 1 nm grid} -body {
+    gums::snap 0.5 0.23 0.4605
+} -returnCodes error -result {gums: track pitch 0.4605 um is not on the 1 nm grid}
+
+test tracks-5.14 {offset and pitch 2e-6 nm off the grid are refused} -body {
+    list [refusal gums::snap 0.5 0.230000002 0.46] [refusal gums::snap 0.5 0.23 0.460000002]
+} -result {{gums: track offset 0.230000002 um is not on the 1 nm grid} {gums: track pitch 0.460000002 um is not on the 1 nm grid}}
+
+test tracks-5.15 {offset and pitch 5e-7 nm off the grid are taken} -body {
+    gums::snap 0.69 0.2300000005 0.4600000005
+} -result 0.69
+
+test tracks-5.16 {octal-looking and hexadecimal track index} -body {
+    list [refusal gums::track_x 010] [refusal gums::track_y -010 met1] \
+         [refusal gums::track_x 0x10]
+} -result {{gums: track index '010' is not an integer} {gums: track index '-010' is not an integer} {gums: track index '0x10' is not an integer}}
+
+test tracks-5.17 {octal-looking value in snap_down, snap_up and on_track} -body {
+    list [refusal gums::snap_down 010 0.23 0.46] [refusal gums::snap_up 010 0.23 0.46] \
+         [refusal gums::on_track 010 0.23 0.46]
+} -result {{gums: value '010' is not a number} {gums: value '010' is not a number} {gums: value '010' is not a number}}
+
+test tracks-5.18 {octal-looking offset and pitch} -body {
+    list [refusal gums::snap 0.5 010 0.46] [refusal gums::snap 0.5 0.23 010]
+} -result {{gums: track offset '010' is not a number} {gums: track pitch '010' is not a number}}
+
+# ----------------------------------------------------------------------------
+# Unrounded values
+# ----------------------------------------------------------------------------
 
 test tracks-6.1 {a value a tenth of a nanometre below the midpoint goes to the lower track} -body {
     gums::snap 0.4599 0.23 0.46
 } -result 0.23
+
+test tracks-6.2 {a value a tenth of a nanometre above the midpoint goes to the upper track} -body {
+    gums::snap 0.4601 0.23 0.46
+} -result 0.69
+
+test tracks-6.3 {negative values a tenth of a nanometre either side of a midpoint} -body {
+    list [gums::snap -0.4601 0.23 0.46] [gums::snap -0.4599 0.23 0.46]
+} -result {-0.69 -0.23}
+
+test tracks-6.4 {a computed midpoint just below its exact value still goes up} -body {
+    list [expr {0.1 + 0.36 < 0.46}] [gums::snap [expr {0.1 + 0.36}] 0.23 0.46] \
+         [expr {-0.1 - 0.36 > -0.46}] [gums::snap [expr {-0.1 - 0.36}] 0.23 0.46]
+} -result {1 0.69 1 -0.23}
+
+test tracks-6.5 {values 4e-7 nm and 1e-6 nm below a midpoint} -body {
+    list [gums::snap 0.4599999996 0.23 0.46] [gums::snap 0.459999999 0.23 0.46]
+} -result {0.69 0.23}
 
 tcltest::cleanupTests

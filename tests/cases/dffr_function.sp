@@ -1,4 +1,7 @@
 * gums_dffr_1 function on the extracted netlist, tt 1.80 V 25 C
+* ----------------------------------------------------------------------------
+* dffr_function.sp    Capture and reset of gums_dffr_1
+* ----------------------------------------------------------------------------
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include @NETLIST@
 .temp 25
@@ -12,6 +15,7 @@ Cq q 0 5f
 
 .control
 set ngbehavior=hsa
+set num_threads=1
 tran 10p 80n
 meas tran q_9  find v(q) at=9n
 meas tran q_24 find v(q) at=24n

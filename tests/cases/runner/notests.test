@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# notests.test    Runner case: a suite without tests
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+cleanupTests
