@@ -5,9 +5,15 @@
 
 namespace eval template {
     variable usage "usage: tclsh scripts/read_template.tcl ?-root PDK_ROOT? ?-pdk NAME?\
-        ?-library NAME? ?-cells LIST? ?-gds FILE? ?-techlef FILE? ?-output FILE?"
+        ?-library NAME? ?-cells LIST? ?-gds FILE? ?-techlef FILE? ?-output FILE?\
+        ?-python PYTHON?"
 
     variable site unithd
+
+    # GDS reader and the Python that runs it; an empty python means
+    # $PYTHON_EXE, or python3 when that is not set
+    variable reader [file join [file dirname [file normalize [info script]]] read_gds.py]
+    variable python ""
 
     # GDS layer and datatype of every layer that is read
     variable gds_layers {
@@ -29,177 +35,119 @@ proc template::fail {message} {
 }
 
 # ----------------------------------------------------------------------------
-# GDS stream
+# GDS through KLayout
 # ----------------------------------------------------------------------------
 
-# Excess-64, base-16 real of the UNITS record
-proc template::real8 {bytes} {
-    binary scan $bytes cu first
-    binary scan $bytes Wu whole
-    set mantissa [expr {$whole & 0x00ffffffffffffff}]
-    set exponent [expr {($first & 0x7f) - 64}]
-    set value [expr {$mantissa / pow(2, 56) * pow(16, $exponent)}]
-    return [expr {$first & 0x80 ? -$value : $value}]
+proc template::python_command {} {
+    variable python
+    if {$python ne ""} {
+        return $python
+    }
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
 }
 
-proc template::xy_points {body structure} {
-    if {[string length $body] % 8 != 0} {
-        template::fail "XY record of $structure has an odd length"
+# Runs read_gds.py and returns its listing as a list of lines
+proc template::gds_listing {path wanted} {
+    variable reader
+    variable gds_layers
+
+    if {![file isfile $reader]} {
+        template::fail "no GDS reader $reader"
     }
-    binary scan $body I* values
-    return $values
+    set python [template::python_command]
+    set arguments {}
+    dict for {name pair} $gds_layers {
+        lappend arguments -layer [join $pair /]
+    }
+    if {[catch {exec $python $reader {*}$arguments -- $path {*}$wanted} output details]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set output [string trim $output]
+        if {[lindex [dict get $details -errorcode] 0] eq "POSIX"} {
+            template::fail "cannot run $python: $output"
+        }
+        if {[regexp {^read_gds: ([^\n]+)$} $output -> message]} {
+            template::fail $message
+        }
+        set last [lindex [split $output \n] end]
+        template::fail "[file tail $reader] failed under $python: $last"
+    }
+    return [split $output \n]
+}
+
+# Every edge of a contour, the closing one included, must be horizontal or
+# vertical, because the band search only looks at vertical edges.
+proc template::check_contour {contour where} {
+    if {[llength $contour] < 6 || [llength $contour] % 2 != 0} {
+        template::fail "$where has a contour of [llength $contour] numbers"
+    }
+    foreach number $contour {
+        if {![string is entier -strict $number]} {
+            template::fail "$where has a coordinate '$number'"
+        }
+    }
+    set previous [lrange $contour end-1 end]
+    foreach {x y} $contour {
+        lassign $previous px py
+        if {$x != $px && $y != $py} {
+            template::fail "$where has an edge that is not horizontal or vertical"
+        }
+        set previous [list $x $y]
+    }
 }
 
 # Returns a dict: um (micrometres per database unit) and cells, which maps
-# each wanted structure to a list of {layer datatype polygon}. Paths are
-# turned into rectangles. Only the wanted structures are decoded.
+# each wanted cell to a list of {layer datatype contours}. The first contour
+# of a shape is its hull and any further ones are holes.
 proc template::read_gds {path wanted} {
     if {![file isfile $path]} {
         template::fail "no GDS file $path"
     }
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
+    set lines [template::gds_listing $path [lsort -unique $wanted]]
+    set listing "listing of [file tail $path]"
 
-    set size [string length $data]
-    set position 0
-    set um ""
+    set first [lindex $lines 0]
+    if {![regexp {^dbu (\S+)$} $first -> um] || ![string is double -strict $um]
+        || $um <= 0} {
+        template::fail "line 1 of the $listing is not a database unit: '$first'"
+    }
+    if {[lindex $lines end] ne "end"} {
+        template::fail "$listing ends early"
+    }
+
     set cells [dict create]
-    set structure ""
-    set element ""
-    set ended 0
-    set first 1
-
-    while {$position < $size} {
-        if {$position + 4 > $size} {
-            template::fail "GDS file $path ends inside a record header"
+    set instances [dict create]
+    set cell ""
+    set number 1
+    foreach line [lrange $lines 1 end-1] {
+        incr number
+        if {[regexp {^cell (\S+) (\d+)$} $line -> name count]} {
+            if {$name ni $wanted || [dict exists $cells $name]} {
+                template::fail "line $number of the $listing names cell $name, unasked or twice"
+            }
+            set cell $name
+            dict set cells $cell {}
+            dict set instances $cell $count
+        } elseif {[regexp {^shape (\d+) (\d+) (\{.*)$} $line -> layer datatype contours]
+                  && $cell ne "" && [string is list $contours]} {
+            foreach contour $contours {
+                template::check_contour $contour "shape on $layer/$datatype in $cell"
+            }
+            dict lappend cells $cell [list $layer $datatype $contours]
+        } else {
+            template::fail "line $number of the $listing is not understood: '$line'"
         }
-        binary scan $data @${position}Sucucu length type datatype
-        if {$length < 4 || $length % 2 != 0} {
-            template::fail "GDS record of length $length at byte $position of $path"
-        }
-        if {$position + $length > $size} {
-            template::fail "GDS file $path ends inside a record at byte $position"
-        }
-        if {$first && $type != 0} {
-            template::fail "$path is not a GDS stream (no HEADER record)"
-        }
-        set first 0
-        set keep [expr {$structure ne "" && $structure in $wanted}]
-        set from [expr {$position + 4}]
-        set to [expr {$position + $length - 1}]
-
-        switch -- $type {
-            3 {
-                if {$length != 20} {
-                    template::fail "UNITS record of $path has length $length"
-                }
-                set metres [template::real8 [string range $data $from+8 $to]]
-                if {$metres <= 0} {
-                    template::fail "database unit $metres m of $path is not positive"
-                }
-                set um [expr {$metres * 1e6}]
-            }
-            4 {
-                set ended 1
-                break
-            }
-            5 {
-                if {$structure ne ""} {
-                    template::fail "structure $structure of $path has no ENDSTR"
-                }
-                set structure "\0"
-            }
-            6 {
-                set structure [string trimright [string range $data $from $to] "\0"]
-                if {$structure in $wanted} {
-                    if {$um eq ""} {
-                        template::fail "structure $structure of $path comes before UNITS"
-                    }
-                    if {[dict exists $cells $structure]} {
-                        template::fail "structure $structure appears twice in $path"
-                    }
-                    dict set cells $structure {}
-                }
-            }
-            7 {
-                if {$element ne ""} {
-                    template::fail "element in $structure of $path has no ENDEL"
-                }
-                set structure ""
-            }
-            8 - 9 - 12 {
-                set element [dict get {8 boundary 9 path 12 text} $type]
-                set layer ""
-                set layer_datatype ""
-                set width ""
-                set pathtype 0
-                set points ""
-            }
-            10 - 11 - 21 - 45 {
-                if {$keep} {
-                    set kind [dict get {10 SREF 11 AREF 21 NODE 45 BOX} $type]
-                    template::fail "$structure in $path holds a $kind element, only flat\
-                        boundaries and paths are read"
-                }
-                set element other
-            }
-            13 - 14 {
-                if {$keep} {
-                    binary scan $data @${from}S value
-                    if {$type == 13} { set layer $value } else { set layer_datatype $value }
-                }
-            }
-            15 {
-                if {$keep} {
-                    binary scan $data @${from}I value
-                    set width [expr {abs($value)}]
-                }
-            }
-            33 {
-                if {$keep} {
-                    binary scan $data @${from}S pathtype
-                }
-            }
-            16 {
-                if {$keep} {
-                    set points [template::xy_points [string range $data $from $to] $structure]
-                }
-            }
-            17 {
-                if {$keep && $element in {boundary path}} {
-                    if {$layer eq "" || $layer_datatype eq "" || $points eq ""} {
-                        template::fail "$element in $structure of $path lacks a layer,\
-                            datatype or XY record"
-                    }
-                    set where "$element on $layer/$layer_datatype in $structure"
-                    if {$element eq "boundary"} {
-                        set shapes [list [template::boundary_polygon $points $where]]
-                    } else {
-                        if {$width eq ""} {
-                            template::fail "$where has no WIDTH"
-                        }
-                        set shapes [template::path_rectangles $points $width $pathtype $where]
-                    }
-                    foreach shape $shapes {
-                        dict lappend cells $structure [list $layer $layer_datatype $shape]
-                    }
-                }
-                set element ""
-            }
-        }
-        incr position $length
     }
 
-    if {!$ended} {
-        template::fail "GDS file $path has no ENDLIB record"
-    }
-    if {$um eq ""} {
-        template::fail "GDS file $path has no UNITS record"
-    }
     foreach name $wanted {
         if {![dict exists $cells $name]} {
-            template::fail "no structure $name in $path"
+            template::fail "no cell $name in $path"
+        }
+        if {[dict get $instances $name] > 0} {
+            template::fail "$name in $path places [dict get $instances $name] other cells,\
+                only flat cells are read"
         }
     }
     return [dict create um $um cells $cells]
@@ -209,117 +157,61 @@ proc template::read_gds {path wanted} {
 # Shapes
 # ----------------------------------------------------------------------------
 
-# A polygon is a flat list x0 y0 x1 y1 ... without the closing point.
-proc template::boundary_polygon {points where} {
-    set count [expr {[llength $points] / 2}]
-    if {$count < 5} {
-        template::fail "$where has $count points, a closed polygon needs at least 5"
-    }
-    if {[lrange $points 0 1] ne [lrange $points end-1 end]} {
-        template::fail "$where is not closed"
-    }
-    set polygon [lrange $points 0 end-2]
-    set previous [lrange $polygon end-1 end]
-    foreach {x y} $polygon {
-        lassign $previous px py
-        if {$x != $px && $y != $py} {
-            template::fail "$where has an edge that is not horizontal or vertical"
-        }
-        set previous [list $x $y]
-    }
-    return $polygon
-}
-
-# Flush ends (type 0) stop at the end points and square ends (type 2) run
-# on by half the width. Every inner joint is filled by running both of its
-# segments on by half the width.
-proc template::path_rectangles {points width pathtype where} {
-    if {$pathtype ni {0 2}} {
-        template::fail "$where has path type $pathtype, only 0 and 2 are read"
-    }
-    set count [expr {[llength $points] / 2}]
-    if {$count < 2} {
-        template::fail "$where has fewer than two points"
-    }
-    set half [expr {$width / 2.0}]
-    set rectangles {}
-    for {set index 0} {$index < $count - 1} {incr index} {
-        lassign [lrange $points [expr {2 * $index}] [expr {2 * $index + 3}]] ax ay bx by
-        set start [expr {$index > 0 || $pathtype == 2 ? $half : 0}]
-        set end [expr {$index < $count - 2 || $pathtype == 2 ? $half : 0}]
-        if {$ax == $bx && $ay == $by} {
-            template::fail "$where has a segment of zero length"
-        } elseif {$ay == $by} {
-            set sign [expr {$bx > $ax ? 1 : -1}]
-            set x1 [expr {$ax - $sign * $start}]
-            set x2 [expr {$bx + $sign * $end}]
-            set y1 [expr {$ay - $half}]
-            set y2 [expr {$ay + $half}]
-        } elseif {$ax == $bx} {
-            set sign [expr {$by > $ay ? 1 : -1}]
-            set y1 [expr {$ay - $sign * $start}]
-            set y2 [expr {$by + $sign * $end}]
-            set x1 [expr {$ax - $half}]
-            set x2 [expr {$ax + $half}]
-        } else {
-            template::fail "$where has a segment that is not horizontal or vertical"
-        }
-        lappend rectangles [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2]
-    }
-    return $rectangles
-}
-
-proc template::layer_polygons {shapes layer_name} {
+# Returns the contour lists of the shapes on one layer
+proc template::layer_shapes {shapes layer_name} {
     variable gds_layers
     lassign [dict get $gds_layers $layer_name] layer datatype
-    set polygons {}
+    set found {}
     foreach shape $shapes {
-        lassign $shape shape_layer shape_datatype polygon
+        lassign $shape shape_layer shape_datatype contours
         if {$shape_layer == $layer && $shape_datatype == $datatype} {
-            lappend polygons $polygon
+            lappend found $contours
         }
     }
-    return $polygons
+    return $found
 }
 
-proc template::extent {polygons} {
+proc template::extent {shapes} {
     set xs {}
     set ys {}
-    foreach polygon $polygons {
-        foreach {x y} $polygon {
+    foreach contours $shapes {
+        foreach {x y} [lindex $contours 0] {
             lappend xs $x
             lappend ys $y
         }
     }
-    set xs [lsort -real $xs]
-    set ys [lsort -real $ys]
+    set xs [lsort -integer $xs]
+    set ys [lsort -integer $ys]
     return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
 }
 
-# Intervals where the line at height y runs inside the polygons (even-odd
-# rule on each polygon), y being off every vertex height
-proc template::crossings {polygons y} {
+# Intervals where the line at height y runs inside the shapes, y being off
+# every vertex height. Hull and holes of one shape are taken together by the
+# even-odd rule.
+proc template::crossings {shapes y} {
     set intervals {}
-    foreach polygon $polygons {
+    foreach contours $shapes {
         set xs {}
-        set previous [lrange $polygon end-1 end]
-        foreach {x vertex_y} $polygon {
-            lassign $previous px py
-            if {$x == $px && ($py < $y) != ($vertex_y < $y)} {
-                lappend xs $x
+        foreach contour $contours {
+            set previous [lrange $contour end-1 end]
+            foreach {x vertex_y} $contour {
+                lassign $previous px py
+                if {$x == $px && ($py < $y) != ($vertex_y < $y)} {
+                    lappend xs $x
+                }
+                set previous [list $x $vertex_y]
             }
-            set previous [list $x $vertex_y]
         }
-        foreach {left right} [lsort -real $xs] {
+        foreach {left right} [lsort -integer $xs] {
             lappend intervals [list $left $right]
         }
     }
     return $intervals
 }
 
-proc template::covers {polygons y left right} {
+proc template::covers {shapes y left right} {
     set reach $left
-    foreach interval [lsort -real -index 0 [template::crossings $polygons $y]] {
+    foreach interval [lsort -integer -index 0 [template::crossings $shapes $y]] {
         lassign $interval from to
         if {$from > $reach} {
             break
@@ -333,19 +225,21 @@ proc template::covers {polygons y left right} {
 
 # Horizontal bands that cover the whole span from left to right, as a list
 # of {bottom top}, merged where they touch
-proc template::full_bands {polygons left right} {
+proc template::full_bands {shapes left right} {
     set heights {}
-    foreach polygon $polygons {
-        foreach {x y} $polygon {
-            lappend heights $y
+    foreach contours $shapes {
+        foreach contour $contours {
+            foreach {x y} $contour {
+                lappend heights $y
+            }
         }
     }
-    set heights [lsort -real -unique $heights]
+    set heights [lsort -integer -unique $heights]
     set bands {}
     for {set index 0} {$index < [llength $heights] - 1} {incr index} {
         set bottom [lindex $heights $index]
         set top [lindex $heights $index+1]
-        if {![template::covers $polygons [expr {($bottom + $top) / 2.0}] $left $right]} {
+        if {![template::covers $shapes [expr {($bottom + $top) / 2.0}] $left $right]} {
             continue
         }
         if {[llength $bands] > 0 && [lindex $bands end 1] == $bottom} {
@@ -368,14 +262,13 @@ proc template::measure_cell {name shapes} {
     variable layer_names
     variable rail_layers
 
-    set boundaries [template::layer_polygons $shapes boundary]
+    set boundaries [template::layer_shapes $shapes boundary]
     if {[llength $boundaries] != 1} {
         template::fail "$name has [llength $boundaries] boundary shapes, not one"
     }
     set boundary [lindex $boundaries 0]
     lassign [template::extent [list $boundary]] x1 y1 x2 y2
-    if {[llength $boundary] != 8
-        || [template::full_bands [list $boundary] $x1 $x2] ne [list [list $y1 $y2]]} {
+    if {[template::full_bands [list $boundary] $x1 $x2] ne [list [list $y1 $y2]]} {
         template::fail "boundary of $name is not a rectangle"
     }
     if {$x1 != 0 || $y1 != 0} {
@@ -386,7 +279,7 @@ proc template::measure_cell {name shapes} {
     set result [dict create width $width height $height]
 
     foreach layer $rail_layers {
-        set bands [template::full_bands [template::layer_polygons $shapes $layer] 0 $width]
+        set bands [template::full_bands [template::layer_shapes $shapes $layer] 0 $width]
         foreach rail {VGND VPWR} centre [list 0 $height] {
             set found ""
             foreach band $bands {
@@ -406,14 +299,14 @@ proc template::measure_cell {name shapes} {
     # at the left edge than at the right), so each layer is described by its
     # extent and only asked to cross the whole cell somewhere.
     foreach layer $layer_names {
-        set polygons [template::layer_polygons $shapes $layer]
-        if {[llength $polygons] == 0} {
+        set layer_shapes [template::layer_shapes $shapes $layer]
+        if {[llength $layer_shapes] == 0} {
             template::fail "$name has no $layer"
         }
-        if {[llength [template::full_bands $polygons 0 $width]] == 0} {
+        if {[llength [template::full_bands $layer_shapes 0 $width]] == 0} {
             template::fail "$layer of $name does not cross the whole cell"
         }
-        lassign [template::extent $polygons] left bottom right top
+        lassign [template::extent $layer_shapes] left bottom right top
         dict set result layer $layer [list $left [expr {$right - $width}] $bottom $top]
     }
     return $result
@@ -645,10 +538,11 @@ proc template::write_rules {path text} {
 
 proc template::main {arguments} {
     variable usage
+    variable python
     set root [file dirname [file dirname [file normalize [info script]]]]
     set options [dict create -root "" -pdk sky130A -library sky130_fd_sc_hd \
                      -cells {inv_1 dfrtp_1 and2_1} -gds "" -techlef "" \
-                     -output [file join $root gums rules.tcl]]
+                     -output [file join $root gums rules.tcl] -python ""]
     if {[info exists ::env(PDK_ROOT)]} {
         dict set options -root $::env(PDK_ROOT)
     }
@@ -662,6 +556,7 @@ proc template::main {arguments} {
         dict set options $option $value
     }
 
+    set python [dict get $options -python]
     set pdk [dict get $options -pdk]
     set library [dict get $options -library]
     set reference [file join [dict get $options -root] $pdk libs.ref $library]

@@ -19,150 +19,15 @@ source $reader
 # Case files to GDS
 # ----------------------------------------------------------------------------
 
-proc record {type datatype {body ""}} {
-    if {[string length $body] % 2 != 0} {
-        append body \0
-    }
-    return [binary format Sucucu [expr {4 + [string length $body]}] $type $datatype]$body
-}
-
-proc real8 {value} {
-    if {$value == 0} {
-        return [binary format W 0]
-    }
-    set sign 0
-    if {$value < 0} {
-        set sign 128
-        set value [expr {-$value}]
-    }
-    set exponent 0
-    while {$value >= 1.0} {
-        set value [expr {$value / 16.0}]
-        incr exponent
-    }
-    while {$value < 0.0625} {
-        set value [expr {$value * 16.0}]
-        incr exponent -1
-    }
-    set mantissa [expr {entier(round($value * pow(2, 56)))}]
-    return [binary format c [expr {$sign | ($exponent + 64)}]][string range [binary format W $mantissa] 1 end]
-}
-
-proc layer_records {spec} {
-    if {![regexp {^(\d+)/(\d+)$} $spec -> layer datatype]} {
-        error "case: bad layer '$spec'"
-    }
-    return [record 13 2 [binary format S $layer]][record 14 2 [binary format S $datatype]]
-}
-
-proc xy_record {numbers} {
-    foreach number $numbers {
-        if {![string is integer -strict $number]} {
-            error "case: bad coordinate '$number'"
-        }
-    }
-    return [record 16 3 [binary format I* $numbers]]
-}
-
-# Returns {bytes endlib truncate}
-proc case_lines {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set bytes ""
-    set endlib 1
-    set truncate 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set arguments [lrange $words 1 end]
-        switch -- [lindex $words 0] {
-            units {
-                lassign $arguments user metres
-                append bytes [record 3 5 [real8 $user][real8 $metres]]
-            }
-            cell {
-                append bytes [record 5 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
-                append bytes [record 6 6 [lindex $arguments 0]]
-            }
-            end {
-                append bytes [record 7 0]
-            }
-            rect {
-                lassign $arguments layer x1 y1 x2 y2
-                append bytes [record 8 0] [layer_records $layer] \
-                    [xy_record [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]] [record 17 0]
-            }
-            polygon {
-                append bytes [record 8 0] [layer_records [lindex $arguments 0]] \
-                    [xy_record [lrange $arguments 1 end]] [record 17 0]
-            }
-            path {
-                lassign $arguments layer width type
-                append bytes [record 9 0] [layer_records $layer]
-                if {$type ne "-"} {
-                    append bytes [record 33 2 [binary format S $type]]
-                }
-                append bytes [record 15 3 [binary format I $width]] \
-                    [xy_record [lrange $arguments 3 end]] [record 17 0]
-            }
-            sref {
-                lassign $arguments name x y
-                append bytes [record 10 0] [record 18 6 $name] [xy_record [list $x $y]] [record 17 0]
-            }
-            text {
-                lassign $arguments layer x y string
-                regexp {^(\d+)/(\d+)$} $layer -> number type
-                append bytes [record 12 0] [record 13 2 [binary format S $number]] \
-                    [record 22 2 [binary format S $type]] [xy_record [list $x $y]] \
-                    [record 25 6 $string] [record 17 0]
-            }
-            raw {
-                set hex [join $arguments ""]
-                if {![regexp {^([0-9a-fA-F]{2})*$} $hex]} {
-                    error "case: bad hex '$hex'"
-                }
-                append bytes [binary format H* $hex]
-            }
-            include {
-                lassign [case_lines [file join [file dirname $path] [lindex $arguments 0]]] \
-                    included included_endlib included_truncate
-                append bytes $included
-            }
-            noendlib {
-                set endlib 0
-            }
-            truncate {
-                set truncate [lindex $arguments 0]
-            }
-            default {
-                error "case: [file tail $path]: unknown line '$line'"
-            }
-        }
-    }
-    return [list $bytes $endlib $truncate]
-}
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""
+                  ? $env(PYTHON_EXE) : "python3"}]
+set writer [file join $cases write_gds.py]
 
 # Writes the case as a GDS file in the scratch folder and returns its path.
 proc case_gds {name} {
-    global cases scratch
-    lassign [case_lines [file join $cases $name.txt]] body endlib truncate
-    set bytes [record 0 2 [binary format S 600]]
-    append bytes [record 1 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]] [record 2 6 CASES]
-    append bytes $body
-    if {$endlib} {
-        append bytes [record 4 0]
-    }
-    if {$truncate > 0} {
-        set bytes [string range $bytes 0 end-$truncate]
-    }
+    global cases scratch python writer
     set path [file join $scratch $name.gds]
-    set channel [open $path wb]
-    puts -nonewline $channel $bytes
-    close $channel
+    exec $python $writer [file join $cases $name.txt] $path
     return $path
 }
 
@@ -198,6 +63,10 @@ tcltest::test half_nm_units {0.5 nm database unit gives the same template} -body
 
 tcltest::test width_next_site {cell of exactly four sites} -body {
     sample width_next_site
+} -result $nominal
+
+tcltest::test repeated_cell {cell named twice in the list} -body {
+    sample two_cells site {inv_1 inv_1 and2_1}
 } -result $nominal
 
 tcltest::test square_path_rails {square-ended and jogged rail paths} -body {
@@ -252,7 +121,11 @@ tcltest::test missing_layer {cell without hvtp} -body {
 
 tcltest::test missing_cell {default cells with dfrtp_1 absent} -body {
     sample two_cells site {inv_1 dfrtp_1 and2_1}
-} -returnCodes error -match glob -result {*no structure sky130_fd_sc_hd__dfrtp_1 in *}
+} -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__dfrtp_1 in *}
+
+tcltest::test referenced_only {dfrtp_1 placed elsewhere but never described} -body {
+    sample referenced_only site {inv_1 dfrtp_1 and2_1}
+} -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__dfrtp_1 in *}
 
 tcltest::test no_cells {empty cell list} -body {
     sample two_cells site {}
@@ -260,23 +133,31 @@ tcltest::test no_cells {empty cell list} -body {
 
 tcltest::test sref_in_cell {hierarchy inside a sampled cell} -body {
     sample sref_in_cell
-} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1 in * holds a SREF element*}
+} -returnCodes error -match glob \
+    -result {read_template: sky130_fd_sc_hd__inv_1 in *sref_in_cell.gds places 1 other cells, only flat cells are read}
 
 tcltest::test slanted_edge {polygon edge that is not Manhattan} -body {
     sample diagonal
-} -returnCodes error -match glob -result {*boundary on 67/20 in sky130_fd_sc_hd__inv_1 has an edge that is not*}
-
-tcltest::test open_polygon {polygon whose last point is not its first} -body {
-    sample open_polygon
-} -returnCodes error -match glob -result {*boundary on 67/20 in sky130_fd_sc_hd__inv_1 is not closed}
+} -returnCodes error \
+    -result {read_template: shape on 67/20 in sky130_fd_sc_hd__inv_1 has an edge that is not horizontal or vertical}
 
 tcltest::test round_path {path with round ends} -body {
     sample round_path
-} -returnCodes error -match glob -result {*path on 68/20 in sky130_fd_sc_hd__inv_1 has path type 1*}
+} -returnCodes error \
+    -result {read_template: shape on 68/20 in sky130_fd_sc_hd__inv_1 has an edge that is not horizontal or vertical}
 
 tcltest::test li1_rail_gap {rail broken by 1 nm} -body {
     sample li1_gap
 } -returnCodes error -result {read_template: inv_1 has no li1 rail across the cell at VGND}
+
+tcltest::test li1_hole {hole in the li1 rail across y = 0} -body {
+    sample li1_hole
+} -returnCodes error -result {read_template: inv_1 has no li1 rail across the cell at VGND}
+
+tcltest::test li1_hole_off_rail {rail band of inv_1 ends at the bottom of a hole} -body {
+    sample li1_hole_off_rail
+} -returnCodes error \
+    -result {read_template: sampled cells disagree on rail VGND li1: inv_1 {-0.085 0.03}, and2_1 {-0.085 0.085}}
 
 tcltest::test rail_touching {rail ending at y = 0} -body {
     sample rail_touching
@@ -302,53 +183,154 @@ tcltest::test boundary_not_rectangle {boundary with a corner cut away} -body {
 # Garbled or missing GDS
 # ----------------------------------------------------------------------------
 
+proc sample_file {path} {
+    global cases
+    return [template::sample $path [file join $cases site.tlef] sky130_fd_sc_hd {inv_1 and2_1}]
+}
+
 tcltest::test gds_truncated {stream cut inside its last record} -body {
     sample truncated
-} -returnCodes error -match glob -result {*ends inside a record*}
-
-tcltest::test gds_short_record {record length below 4} -body {
-    sample short_record
-} -returnCodes error -match glob -result {*GDS record of length 2 at byte *}
-
-tcltest::test gds_odd_record {record of odd length} -body {
-    sample odd_record
-} -returnCodes error -match glob -result {*GDS record of length 5 at byte *}
+} -returnCodes error -match glob \
+    -result {read_template: KLayout cannot read *truncated.gds: Unexpected end-of-file*}
 
 tcltest::test gds_no_endlib {stream without ENDLIB} -body {
     sample no_endlib
-} -returnCodes error -match glob -result {*has no ENDLIB record}
+} -returnCodes error -match glob \
+    -result {read_template: KLayout cannot read *no_endlib.gds: Unexpected end-of-file*}
 
-tcltest::test gds_no_units {structures before any UNITS} -body {
+tcltest::test gds_no_units {stream without UNITS} -body {
     sample no_units
-} -returnCodes error -match glob -result {*structure sky130_fd_sc_hd__inv_1 of * comes before UNITS}
+} -returnCodes error -match glob -result {read_template: *no_units.gds has no UNITS record}
 
-tcltest::test gds_duplicate {structure defined twice} -body {
-    sample duplicate_cell
-} -returnCodes error -match glob -result {*structure sky130_fd_sc_hd__inv_1 appears twice*}
+tcltest::test gds_oasis {OASIS file that KLayout reads} -body {
+    sample oasis
+} -returnCodes error -match glob \
+    -result {read_template: *oasis.gds is not a GDS stream (no HEADER record)}
 
-tcltest::test gds_xy_odd {XY record of three numbers} -body {
-    sample xy_odd
-} -returnCodes error -match glob -result {*XY record of sky130_fd_sc_hd__inv_1 has an odd length}
-
-tcltest::test gds_no_layer {boundary without LAYER} -body {
-    sample no_layer
-} -returnCodes error -match glob -result {*boundary in sky130_fd_sc_hd__inv_1 of * lacks a layer*}
+tcltest::test gds_warning {element that KLayout drops with a warning} -body {
+    sample degenerate_boundary
+} -returnCodes error -match glob \
+    -result {read_template: KLayout warns on *degenerate_boundary.gds: *BOUNDARY with less than 3 points ignored*}
 
 tcltest::test gds_missing {GDS file that does not exist} -body {
-    template::sample [file join $scratch absent.gds] [file join $cases site.tlef] \
-        sky130_fd_sc_hd {inv_1 and2_1}
+    sample_file [file join $scratch absent.gds]
 } -returnCodes error -match glob -result {read_template: no GDS file *absent.gds}
 
 tcltest::test gds_empty {empty GDS file} -body {
     close [open [file join $scratch empty.gds] w]
-    template::sample [file join $scratch empty.gds] [file join $cases site.tlef] \
-        sky130_fd_sc_hd {inv_1 and2_1}
-} -returnCodes error -match glob -result {*has no ENDLIB record}
+    sample_file [file join $scratch empty.gds]
+} -returnCodes error -match glob \
+    -result {read_template: KLayout cannot read *empty.gds: Stream has unknown format*}
 
 tcltest::test gds_text {text file given as GDS} -body {
-    template::sample [file join $cases README] [file join $cases site.tlef] \
-        sky130_fd_sc_hd {inv_1 and2_1}
-} -returnCodes error -match glob -result {read_template: *}
+    sample_file [file join $cases README]
+} -returnCodes error -match glob -result {read_template: KLayout cannot read *README: *}
+
+# ----------------------------------------------------------------------------
+# Reader output
+# ----------------------------------------------------------------------------
+
+# A stand-in for the Python interpreter that ignores its arguments, prints
+# the given listing file and writes the given text to stderr.
+proc fake_python {name listing {error ""} {status 0}} {
+    global scratch
+    set path [file join $scratch python_$name]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh"
+    if {$listing ne ""} {
+        puts $channel "cat '$listing'"
+    }
+    if {$error ne ""} {
+        set text [open $path.err w]
+        puts $text $error
+        close $text
+        puts $channel "cat '$path.err' >&2"
+    }
+    puts $channel "exit $status"
+    close $channel
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc sample_with {python} {
+    set saved $template::python
+    set template::python $python
+    set status [catch {sample two_cells} result]
+    set template::python $saved
+    return -code $status $result
+}
+
+proc listing_case {name} {
+    global cases
+    return [sample_with [fake_python $name [file join $cases $name.listing]]]
+}
+
+tcltest::test listing_nominal {hand-written listing of both cells} -body {
+    dict get [listing_case listing_nominal] rail VGND met1
+} -result {-0.24 0.24}
+
+tcltest::test listing_no_end {listing cut before its end line} -body {
+    listing_case listing_no_end
+} -returnCodes error -match glob -result {read_template: listing of two_cells.gds ends early}
+
+tcltest::test listing_dbu_zero {database unit of zero} -body {
+    listing_case listing_dbu_zero
+} -returnCodes error -match glob -result {read_template: line 1 of the listing of two_cells.gds is not a database unit: 'dbu 0'}
+
+tcltest::test listing_dbu_negative {negative database unit} -body {
+    listing_case listing_dbu_negative
+} -returnCodes error -match glob -result {read_template: line 1 of the listing of two_cells.gds is not a database unit: 'dbu -0.001'}
+
+tcltest::test listing_unparsed {contour without its closing brace} -body {
+    listing_case listing_unparsed
+} -returnCodes error -match glob -result {read_template: line 4 of the listing of two_cells.gds is not understood: *}
+
+tcltest::test listing_shape_first {shape before any cell line} -body {
+    listing_case listing_shape_first
+} -returnCodes error -match glob -result {read_template: line 2 of the listing of two_cells.gds is not understood: *}
+
+tcltest::test listing_unasked {cell that was not asked for} -body {
+    listing_case listing_unasked
+} -returnCodes error -match glob \
+    -result {read_template: line 2 of the listing of two_cells.gds names cell sky130_fd_sc_hd__dfrtp_1, unasked or twice}
+
+tcltest::test listing_twice {cell listed twice} -body {
+    listing_case listing_twice
+} -returnCodes error -match glob \
+    -result {read_template: line 13 of the listing of two_cells.gds names cell sky130_fd_sc_hd__inv_1, unasked or twice}
+
+tcltest::test listing_short_contour {contour of two points} -body {
+    listing_case listing_short_contour
+} -returnCodes error -result {read_template: shape on 67/20 in sky130_fd_sc_hd__inv_1 has a contour of 4 numbers}
+
+tcltest::test listing_fraction {coordinate that is not whole} -body {
+    listing_case listing_fraction
+} -returnCodes error -result {read_template: shape on 67/20 in sky130_fd_sc_hd__inv_1 has a coordinate '1.5'}
+
+tcltest::test listing_stderr {listing with text on stderr and exit 0} -body {
+    sample_with [fake_python stderr [file join $cases listing_nominal.listing] "Warning: late"]
+} -returnCodes error -match glob -result {read_template: read_gds.py failed under *python_stderr: Warning: late}
+
+tcltest::test reader_crash {reader that stops with a traceback} -body {
+    sample_with [fake_python crash "" "ModuleNotFoundError: No module named 'klayout'" 1]
+} -returnCodes error -match glob \
+    -result {read_template: read_gds.py failed under *python_crash: ModuleNotFoundError: No module named 'klayout'}
+
+tcltest::test reader_own_message {reader refusal passed on as it is} -body {
+    sample_with [fake_python refusal "" "read_gds: some refusal" 1]
+} -returnCodes error -result {read_template: some refusal}
+
+tcltest::test python_missing {interpreter that does not exist} -body {
+    sample_with [file join $scratch nopython]
+} -returnCodes error -match glob -result {read_template: cannot run *nopython: *}
+
+tcltest::test reader_missing {GDS reader script absent} -body {
+    set saved $template::reader
+    set template::reader [file join $scratch read_gds.py]
+    set status [catch {sample two_cells} result]
+    set template::reader $saved
+    list $status $result
+} -match glob -result {1 {read_template: no GDS reader *read_gds.py}}
 
 # ----------------------------------------------------------------------------
 # Technology LEF
@@ -389,6 +371,18 @@ tcltest::test site_wide {site 1 nm wider} -body {
 tcltest::test site_off_grid {site width off the 1 nm grid} -body {
     sample two_cells site_off_grid
 } -returnCodes error -match glob -result {*site width 0.2305 um is off the database grid*}
+
+tcltest::test site_narrow {smallest positive site width is read} -body {
+    template::read_site [file join $cases site_narrow.tlef] unithd
+} -result {0.001 2.72}
+
+tcltest::test site_zero_width {SIZE width of zero} -body {
+    sample two_cells site_zero_width
+} -returnCodes error -match glob -result {*has no readable SIZE (found '0 BY 2.72 ;')}
+
+tcltest::test site_negative_height {SIZE height below zero} -body {
+    sample two_cells site_negative_height
+} -returnCodes error -match glob -result {*has no readable SIZE (found '0.46 BY -2.72 ;')}
 
 tcltest::test tlef_missing {technology LEF that does not exist} -body {
     sample two_cells absent
@@ -445,6 +439,12 @@ tcltest::test cli_failure_keeps_output {failed run leaves the old file} -body {
     close $channel
     list $status $kept [llength [glob -nocomplain -directory $scratch kept_rules.tcl.*]]
 } -result {1 old 0}
+
+tcltest::test cli_python {-python naming an interpreter that does not exist} -body {
+    run_reader [list -gds [case_gds two_cells] -techlef [file join $cases site.tlef] \
+                    -cells {inv_1 and2_1} -python [file join $scratch nopython] \
+                    -output [file join $scratch python_rules.tcl]]
+} -match glob -result {1 {read_template: cannot run *nopython: *}}
 
 tcltest::test cli_nokit {unknown kit name} -body {
     run_reader [list -pdk nokit -output [file join $scratch nokit.tcl]]
