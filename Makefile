@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := gums_dffr_1
+KIT     := sky130_fd_sc_hd__dfrtp_1
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds the sky130A kit)
 endif
@@ -13,11 +14,13 @@ SOURCES := $(wildcard gums/*.tcl) scripts/build_cell.tcl
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(CELLS:%=build/cdl/%.cdl)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
 
 .PHONY: all views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) $(CDL)
+all: $(GDS) $(LEF) $(CDL) $(EXTRACTED) $(KIT_EXTRACTED)
 
 # Layout, one Magic run a cell in a folder of its own
 build/gds/%.gds build/lef/%.lef build/mag/%.mag: $(SOURCES)
@@ -31,6 +34,14 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: $(SOURCES)
 
 build/cdl/%.cdl: gums/netlist.tcl gums/sizing.tcl gums/devices.tcl gums/cdl.tcl scripts/write_cdl.tcl
 	tclsh scripts/write_cdl.tcl build/cdl $*
+
+# Netlists with parasitics, by the sign-off's own extraction, which reads the
+# committed CDL as the schematic
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract signoff/gums.toml $*
+
+$(KIT_EXTRACTED):
+	signoff extract signoff/gums.toml $(KIT)
 
 # Committed views, renewed on request; signoff compares them with build/
 views: all

@@ -35,6 +35,8 @@ namespace eval gums {
     variable m1_width     0.230
     variable m1_narrow    0.140
     variable diff_end     0.145
+    # Implant enclosure of diffusion (nsd.5a, psd.5a)
+    variable implant_enclosure 0.125
     # Half pitches, contact to gate: the wide one leaves room for a channel
     # li1 wire in the contact column beside a poly contact.
     variable half_wide    0.420
@@ -123,6 +125,9 @@ proc gums::place_device {type name width x} {
         set y [expr {$pdiff_top - $width / 2.0}]
     }
     set params [gums::gencell_params $type $width $gate_length]
+    if {![gums::row_room $type $width]} {
+        error "gums: device $name ($width um) reaches past the template's implant edge"
+    }
     gums::setbox 0 0 0 0
     magic::gencell sky130::$device_model($type) gums_dev_$name {*}$params
 
@@ -138,6 +143,20 @@ proc gums::place_device {type name width x} {
     if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]i }
     if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]i }
     select clear
+}
+
+# Magic's own check passes a diffusion that reaches past the template's
+# implant edge, because it grows the implant over it, but then the implant of
+# the abutting cells has a notch. The row edges are therefore held here.
+proc gums::row_room {type width} {
+    variable implant_enclosure
+    lassign [gums::row_extent $type $width] y0 y1
+    if {$type eq "n"} {
+        set edge [dict get [gums::rule layer nsdm] top]
+        return [expr {$y1 <= $edge - $implant_enclosure + 1e-9}]
+    }
+    set edge [dict get [gums::rule layer psdm] bottom]
+    return [expr {$y0 >= $edge + $implant_enclosure - 1e-9}]
 }
 
 # y extent of a device's diffusion

@@ -197,6 +197,14 @@ test generator-1.9 {lane C takes the output devices and refuses a pfet just wide
     list [gums::pad_room C n 0.61] [gums::pad_room C p 0.775] [gums::pad_room C p 0.78]
 } -result {1 1 0}
 
+test generator-1.10 {the n row takes 0.615 um under the nsdm edge and refuses 0.62} -body {
+    list [gums::row_room n 0.615] [gums::row_room n 0.62]
+} -result {1 0}
+
+test generator-1.11 {the p row takes 0.965 um above the psdm edge and refuses 0.97} -body {
+    list [gums::row_room p 0.965] [gums::row_room p 0.97]
+} -result {1 0}
+
 # ----------------------------------------------------------------------------
 # Magic builds
 # ----------------------------------------------------------------------------
@@ -280,6 +288,12 @@ test generator-3.2 {an nfet too wide for its poly contact lane stops the build} 
     set tree [sized_tree wide_tree {min_n   0\.42} {min_n   0.45}]
     lassign [build_cell $tree gums_dffr_1] code output
     list $code [regexp {column a0: MN_mi \(0.45 um\) leaves no room} $output]
+} -result {1 1}
+
+test generator-3.5 {an output nfet past the nsdm edge stops the build} -body {
+    set tree [sized_tree deep_tree {out_n   0\.61} {out_n   0.66}]
+    lassign [build_cell $tree gums_dffr_1] code output
+    list $code [regexp {device MN_q \(0.66 um\) reaches past the template's implant edge} $output]
 } -result {1 1}
 
 # Contact cuts of one layer in a .mag file, in um

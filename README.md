@@ -43,8 +43,23 @@ The routing resources of a cell are listed below.
 | met1 track MP | 2.21 | wires over the p contacts |
 
 A contact column whose net runs through the channel in li1 sits 0.42 um from its gates; any other sits 0.34 um from them.
-Pins are on li1 and each holds a track crossing of the kit's li1 grid (x 0.23 + 0.46i, y 0.17 + 0.34j) that can be reached from met1.
-The wiring of a family is written in its own procedure (gums/dff.tcl), apart from the device table that the CDL is written from, so that LVS compares two independent descriptions.
+The met1 jumpers of nets that are not pins (MB on track MN, p2 on track MP) are 0.14 um wide between their via pads, so that the router can land a via pad on the met1 track beside them.
+
+Pins are on li1.
+Every pin offers at least two on-track access points, where an mcon fits in the pin's li1 at a crossing of the li1 x grid (0.23 + 0.46i) and a met1 track (y = 0.17 + 0.34k), and a met1 pad of 0.29 by 0.23 um in either direction keeps 0.14 um from every met1 shape of another net.
+RESET_B also carries met1 of its own on track MP, which holds further access points.
+The access points of gums_dffr_1, as counted from its LEF by the generator test, are listed below.
+
+| Pin | Access points (x, y in um) |
+|---|---|
+| CLK | (6.21, 0.85), (6.21, 1.19) |
+| D | (1.61, 1.53), (1.61, 1.87) |
+| RESET_B | twelve on track MP from x 5.29 to 10.35, and (10.81, 1.87) |
+| Q | (13.57, 1.19), (13.57, 1.53) |
+
+The wiring of a family is written in its own procedure (gums/dff.tcl), apart from the device table that the CDL is written from.
+The two descriptions share the device names, types and widths, which the layout reads from the table to place each device, and nothing else.
+Every net, the column order and the split gates (columns whose n and p gates differ) are named by the floorplan itself, so LVS compares two independent descriptions of the connectivity.
 
 ## 3. Set-up
 
