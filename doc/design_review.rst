@@ -62,8 +62,10 @@ open figure stands in signoff/pending until then.
      - scripts/size.tcl sizes on the netlist of ``signoff extract`` at both
        corners, with at least two free widths on each path, to 2.5 % or less
        at the worse corner.
-     - issue to come: sizing and characterisation (tcq_imbalance rows of
-       every cell at both corners)
+     - scripts/size.tcl, with its stub tests in tests/size.test. The
+       tcq_imbalance_dffr_1 row is met at both corners by ``signoff run``
+       (0.06 % at tt, 0.40 % at ss). The rows of the other cells come with
+       those cells.
    * - R4
      - high
      - Characterisation with one ngspice process per point and a 0.5 ps
@@ -107,7 +109,10 @@ open figure stands in signoff/pending until then.
        Liberty load slope times 2 fF, within 20 % and with the right sign, and
        a copy with the Q and Q_N probes exchanged must fail. Clock-to-Q is also
        compared with a separate plain deck to 0.1 ps.
-     - issue to come: dual-rail register (bench unit tests)
+     - Clock-to-Q: tests/tcq.test, whose plain deck
+       (tests/cases/tcq/cross_tt.sp) agrees with the bench to 0.1 ps at tt,
+       and whose copy of the bench deck with D inverted exchanges the two
+       edges. Skew: issue to come, dual-rail register (bench unit tests).
    * - R8
      - medium
      - Found while applying R2. When two devices force a node to the spacer,
