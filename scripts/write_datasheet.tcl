@@ -307,7 +307,7 @@ proc datasheet::corner_figures {library cell_name storage} {
     dict set figures energy output_rise [datasheet::entry $library $output_power rise_power $power_point]
     dict set figures energy output_fall [datasheet::entry $library $output_power fall_power $power_point]
     dict with figures energy {
-        set cycle [expr {$clock_rise + $clock_fall + ($output_rise + $output_fall) / 2.0}]
+        set cycle [expr {$clock_fall + ($output_rise + $output_fall) / 2.0}]
     }
     dict set figures energy cycle $cycle
     dict set figures leakage [gums::liberty_number $cell cell_leakage_power]
@@ -581,9 +581,12 @@ proc datasheet::document {inputs} {
         "The energy per cycle is the internal energy of one clock cycle in which\
          $clock rises and falls once and $output toggles, taken as the mean of a cycle\
          with $output rising and one with $output falling:\
-         E = E($clock rising) + E($clock falling) + (E($output rising) + E($output falling)) / 2.\
-         Each term is the Liberty internal_power entry at the reference point, of pin\
-         $clock alone or of $output from $clock. The energy that charges the load\
+         E = E($clock falling) + (E($output rising) + E($output falling)) / 2.\
+         The entry of $output from $clock holds all the energy of the rising edge that\
+         switches $output, clock stages included, and the entry of pin $clock alone\
+         is that of an edge that leaves $output where it is, so the rising edge of $clock\
+         is counted once. Each term is the Liberty internal_power entry at the\
+         reference point. The energy that charges the load\
          and the leakage are not included. The figures are listed below (source C)." "" \
         [datasheet::table [list Figure $typical_name $slow_name Unit Source] $rows] ""
 

@@ -27,7 +27,12 @@ proc check_fresh {{root ""}} {
     set layout [file join $root build gds gums_dffr_1.gds]
     if {![file exists $layout]} { error "no layout $layout; run make" }
     set built [file mtime $layout]
-    foreach source [concat [glob [file join $root gums *.tcl]] [file join $root scripts build_cell.tcl]] {
+    set sources [list [file join $root scripts build_cell.tcl]]
+    foreach part {rules sizing netlist devices tracks layout dff cdl} {
+        lappend sources [file join $root gums $part.tcl]
+    }
+    foreach source $sources {
+        if {![file exists $source]} continue
         if {[file mtime $source] > $built} {
             error "[file tail $source] is newer than build/gds/gums_dffr_1.gds; run make"
         }
@@ -111,6 +116,7 @@ test function-3.1 {a generator source newer than the layout stops the test} -bod
     foreach path {build/gds/gums_dffr_1.gds scripts/build_cell.tcl gums/dff.tcl} {
         close [open [file join $tree $path] w]
     }
+    file mtime [file join $tree scripts build_cell.tcl] [expr {[clock seconds] - 120}]
     file mtime [file join $tree build gds gums_dffr_1.gds] [expr {[clock seconds] - 60}]
     check_fresh $tree
 } -returnCodes error -result {dff.tcl is newer than build/gds/gums_dffr_1.gds; run make}

@@ -1,0 +1,394 @@
+# ----------------------------------------------------------------------------
+# liberty.tcl    Liberty text of one corner from characterised cells
+# ----------------------------------------------------------------------------
+
+namespace eval char {
+    variable lines
+    variable depth 0
+}
+
+# ----------------------------------------------------------------------------
+# Text helpers
+# ----------------------------------------------------------------------------
+
+# Fixed-point numbers, so that a rebuild gives the same bytes; -0 is 0.
+proc char::number {value} {
+    if {![string is double -strict $value]} {
+        error "'$value' is not a number"
+    }
+    set text [format %.7f $value]
+    if {[regexp {^-0\.0+$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+proc char::numbers {values} {
+    return [join [lmap value $values {char::number $value}] ", "]
+}
+
+proc char::emit {text} {
+    variable lines
+    variable depth
+    lappend lines "[string repeat {    } $depth]$text"
+}
+
+proc char::open_group {text} {
+    variable depth
+    char::emit "$text \{"
+    incr depth
+}
+
+proc char::close_group {} {
+    variable depth
+    incr depth -1
+    char::emit "\}"
+}
+
+proc char::attribute {name value} {
+    char::emit "$name : $value;"
+}
+
+proc char::quoted {text} {
+    return "\"$text\""
+}
+
+# A table of rows (a list of lists) or of one row, under a template.
+proc char::table {name template indices rows} {
+    if {[llength $indices] < 2} {
+        set shape [llength $rows]
+        set expected [llength [lindex $indices 0]]
+    } else {
+        set shape [list [llength $rows] {*}[lsort -unique [lmap row $rows {llength $row}]]]
+        set expected [list [llength [lindex $indices 0]] [llength [lindex $indices 1]]]
+    }
+    if {$shape ne $expected} {
+        error "$name table is $shape, not $expected"
+    }
+    char::open_group "$name ([char::quoted $template])"
+    set index 1
+    foreach values $indices {
+        char::emit "index_$index\([char::quoted [char::numbers $values]]);"
+        incr index
+    }
+    if {[llength $indices] < 2} {
+        char::emit "values([char::quoted [char::numbers $rows]]);"
+    } else {
+        set texts [lmap row $rows {char::quoted [char::numbers $row]}]
+        if {[llength $texts] == 1} {
+            char::emit "values([lindex $texts 0]);"
+        } else {
+            char::emit "values([lindex $texts 0], \\"
+            foreach text [lrange $texts 1 end-1] {
+                char::emit "    $text, \\"
+            }
+            char::emit "    [lindex $texts end]);"
+        }
+    }
+    char::close_group
+}
+
+proc char::scalar {name value} {
+    char::open_group "$name (\"scalar\")"
+    char::emit "values([char::quoted [char::number $value]]);"
+    char::close_group
+}
+
+# A flat list, slew-major, as rows of `columns` values (one per load).
+proc char::rows {values columns} {
+    set rows {}
+    for {set start 0} {$start < [llength $values]} {incr start $columns} {
+        lappend rows [lrange $values $start [expr {$start + $columns - 1}]]
+    }
+    return $rows
+}
+
+proc char::counting {count} {
+    set values {}
+    for {set value 1} {$value <= $count} {incr value} {
+        lappend values $value
+    }
+    return [join $values ", "]
+}
+
+proc char::delay_template {slews loads} {
+    return del_1_[llength $slews]_[llength $loads]
+}
+
+proc char::figure {cell key} {
+    if {![dict exists $cell $key]} {
+        error "[dict get $cell cell] has no figure $key"
+    }
+    return [dict get $cell $key]
+}
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+# cells is a list of dicts from char::characterise, all of this corner and
+# on the same index values.
+proc char::liberty_text {corner_name cells} {
+    variable lines
+    variable depth
+    set lines {}
+    set depth 0
+    set corner [char::corner $corner_name]
+    set first [lindex $cells 0]
+    set slews [char::figure $first slews]
+    set loads [char::figure $first loads]
+    set constraint [char::figure $first constraint_slews]
+    foreach cell $cells {
+        foreach key {slews loads constraint_slews} {
+            if {[dict get $cell $key] ne [dict get $first $key]} {
+                error "[dict get $cell cell] has other $key than [dict get $first cell]"
+            }
+        }
+        if {[dict get $cell corner] ne $corner_name} {
+            error "[dict get $cell cell] was characterised at [dict get $cell corner], not $corner_name"
+        }
+    }
+    set size [llength $constraint]
+
+    set name gums__$corner_name
+    lappend lines "/* ----------------------------------------------------------------------------"
+    lappend lines "   $name.lib    GUMS flip-flops at [dict get $corner process], [format %.2f [dict get $corner vdd]] V, [dict get $corner temp] C"
+    lappend lines "   Generated by char/ from the extracted netlists; do not edit."
+    lappend lines "   ---------------------------------------------------------------------------- */"
+    char::open_group "library ([char::quoted $name])"
+    char::emit "technology (\"cmos\");"
+    char::attribute delay_model [char::quoted table_lookup]
+    char::attribute time_unit [char::quoted 1ns]
+    char::attribute voltage_unit [char::quoted 1V]
+    char::attribute current_unit [char::quoted 1mA]
+    char::attribute pulling_resistance_unit [char::quoted 1kohm]
+    char::attribute leakage_power_unit [char::quoted 1nW]
+    char::emit "capacitive_load_unit (1.0000000, \"pf\");"
+    char::attribute default_cell_leakage_power [char::number 0]
+    char::attribute default_fanout_load [char::number 1]
+    char::attribute default_inout_pin_cap [char::number 0]
+    char::attribute default_input_pin_cap [char::number 0]
+    char::attribute default_output_pin_cap [char::number 0]
+    char::attribute default_leakage_power_density [char::number 0]
+    char::attribute default_max_transition [char::number [lindex $slews end]]
+    char::attribute default_operating_conditions [char::quoted $corner_name]
+    char::open_group "operating_conditions ([char::quoted $corner_name])"
+    char::attribute voltage [char::number [dict get $corner vdd]]
+    char::attribute process [char::number 1]
+    char::attribute temperature [char::number [dict get $corner temp]]
+    char::attribute tree_type [char::quoted balanced_tree]
+    char::close_group
+    char::attribute nom_process [char::number 1]
+    char::attribute nom_temperature [char::number [dict get $corner temp]]
+    char::attribute nom_voltage [char::number [dict get $corner vdd]]
+    foreach {rail level} [list VGND 0 VNB 0 VPB [dict get $corner vdd] VPWR [dict get $corner vdd]] {
+        char::emit "voltage_map ([char::quoted $rail], [char::number $level]);"
+    }
+    foreach dir {fall rise} {
+        char::attribute input_threshold_pct_$dir [char::number 50]
+        char::attribute output_threshold_pct_$dir [char::number 50]
+        char::attribute slew_lower_threshold_pct_$dir [char::number 20]
+        char::attribute slew_upper_threshold_pct_$dir [char::number 80]
+    }
+    char::attribute slew_derate_from_library [char::number 1]
+
+    # Templates, whose index values are placeholders for each table's own
+    set steps [char::counting [llength $slews]]
+    set columns [char::counting [llength $loads]]
+    set checks [char::counting $size]
+    char::open_group "lu_table_template ([char::quoted [char::delay_template $slews $loads]])"
+    char::attribute variable_1 [char::quoted input_net_transition]
+    char::attribute variable_2 [char::quoted total_output_net_capacitance]
+    char::emit "index_1([char::quoted $steps]);"
+    char::emit "index_2([char::quoted $columns]);"
+    char::close_group
+    char::open_group "lu_table_template ([char::quoted vio_${size}_${size}_1])"
+    char::attribute variable_1 [char::quoted related_pin_transition]
+    char::attribute variable_2 [char::quoted constrained_pin_transition]
+    char::emit "index_1([char::quoted $checks]);"
+    char::emit "index_2([char::quoted $checks]);"
+    char::close_group
+    char::open_group "power_lut_template ([char::quoted power_inputs_1])"
+    char::attribute variable_1 [char::quoted input_transition_time]
+    char::emit "index_1([char::quoted $steps]);"
+    char::close_group
+    char::open_group "power_lut_template ([char::quoted power_outputs_1])"
+    char::attribute variable_1 [char::quoted input_transition_time]
+    char::attribute variable_2 [char::quoted total_output_net_capacitance]
+    char::emit "index_1([char::quoted $steps]);"
+    char::emit "index_2([char::quoted $columns]);"
+    char::close_group
+
+    foreach cell $cells {
+        char::liberty_cell $cell
+    }
+    char::close_group
+    return [join $lines \n]\n
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+proc char::liberty_cell {cell} {
+    set family [dict get $cell family]
+    set slews [dict get $cell slews]
+    set loads [dict get $cell loads]
+    set constraint [dict get $cell constraint_slews]
+    set count [llength $loads]
+    set size [llength $constraint]
+    set delay_template [char::delay_template $slews $loads]
+    set check_template vio_${size}_${size}_1
+    set clock [dict get $family clock]
+    set data [dict get $family data]
+    set asyncs [char::asynchronous $family]
+
+    char::open_group "cell ([char::quoted [dict get $cell cell]])"
+    char::attribute area [char::number [dict get $cell area]]
+    char::attribute cell_footprint [char::quoted gums_[dict get $family name]]
+    char::attribute cell_leakage_power [char::number [char::figure $cell cell_leakage]]
+    foreach entry [char::figure $cell leakage] {
+        lassign $entry when value
+        char::open_group "leakage_power ()"
+        char::attribute value [char::number $value]
+        char::attribute when [char::quoted $when]
+        char::close_group
+    }
+
+    char::open_group "ff (\"IQ\",\"IQ_N\")"
+    foreach {role pin} $asyncs {
+        char::attribute $role [char::quoted !$pin]
+    }
+    set both [dict get $family both]
+    if {[llength $both] == 2} {
+        char::attribute clear_preset_var1 [char::quoted [lindex $both 0]]
+        char::attribute clear_preset_var2 [char::quoted [lindex $both 1]]
+    }
+    char::attribute clocked_on [char::quoted $clock]
+    char::attribute next_state [char::quoted $data]
+    char::close_group
+
+    foreach {rail type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
+        char::open_group "pg_pin ([char::quoted $rail])"
+        char::attribute pg_type [char::quoted $type]
+        if {$type in {pwell nwell}} {
+            char::attribute physical_connection [char::quoted device_layer]
+        } else {
+            char::attribute related_bias_pin [char::quoted $bias]
+        }
+        char::attribute voltage_name [char::quoted $rail]
+        char::close_group
+    }
+
+    # Inputs
+    foreach pin [char::inputs $family] {
+        char::open_group "pin ([char::quoted $pin])"
+        char::attribute direction [char::quoted input]
+        char::attribute clock [char::quoted [expr {$pin eq $clock ? "true" : "false"}]]
+        char::attribute capacitance [char::number [char::figure $cell pin,$pin,capacitance]]
+        char::attribute rise_capacitance [char::number [char::figure $cell pin,$pin,rise_capacitance]]
+        char::attribute fall_capacitance [char::number [char::figure $cell pin,$pin,fall_capacitance]]
+        char::attribute max_transition [char::number [lindex $slews end]]
+        char::attribute related_ground_pin [char::quoted VGND]
+        char::attribute related_power_pin [char::quoted VPWR]
+        char::open_group "internal_power ()"
+        foreach dir {rise fall} {
+            char::table ${dir}_power power_inputs_1 [list $slews] [char::figure $cell pin,$pin,${dir}_power]
+        }
+        char::close_group
+
+        if {$pin eq $clock} {
+            char::open_group "timing ()"
+            char::attribute related_pin [char::quoted $clock]
+            char::attribute timing_type [char::quoted min_pulse_width]
+            char::scalar rise_constraint [char::figure $cell pulse,$clock,high]
+            char::scalar fall_constraint [char::figure $cell pulse,$clock,low]
+            char::close_group
+        } elseif {$pin eq $data} {
+            foreach kind {setup hold} {
+                char::open_group "timing ()"
+                char::attribute related_pin [char::quoted $clock]
+                char::attribute timing_type [char::quoted ${kind}_rising]
+                foreach dir {rise fall} {
+                    char::table ${dir}_constraint $check_template [list $constraint $constraint] \
+                        [char::figure $cell check,$pin,$kind,$dir]
+                }
+                char::close_group
+            }
+        } else {
+            foreach kind {recovery removal} {
+                char::open_group "timing ()"
+                char::attribute related_pin [char::quoted $clock]
+                char::attribute timing_type [char::quoted ${kind}_rising]
+                char::table rise_constraint $check_template [list $constraint $constraint] \
+                    [char::figure $cell check,$pin,$kind,rise]
+                char::close_group
+            }
+            char::open_group "timing ()"
+            char::attribute related_pin [char::quoted $pin]
+            char::attribute timing_type [char::quoted min_pulse_width]
+            char::scalar fall_constraint [char::figure $cell pulse,$pin,low]
+            char::close_group
+        }
+        char::close_group
+    }
+
+    # Outputs; every event's energy is written on the first output
+    set first 1
+    foreach {pin sense} [dict get $family outputs] {
+        char::open_group "pin ([char::quoted $pin])"
+        char::attribute direction [char::quoted output]
+        char::attribute function [char::quoted [expr {$sense eq "true" ? "IQ" : "IQ_N"}]]
+        char::attribute max_capacitance [char::number [lindex $loads end]]
+        char::attribute power_down_function [char::quoted "(!VPWR + VGND)"]
+        char::attribute related_ground_pin [char::quoted VGND]
+        char::attribute related_power_pin [char::quoted VPWR]
+        if {$first} {
+            char::open_group "internal_power ()"
+            char::attribute related_pin [char::quoted $clock]
+            foreach dir {rise fall} {
+                set event [expr {($dir eq "rise") == ($sense eq "true") ? "rise" : "fall"}]
+                char::table ${dir}_power power_outputs_1 [list $slews $loads] \
+                    [char::rows [char::figure $cell power,$clock,$event] $count]
+            }
+            char::close_group
+            foreach {role async} $asyncs {
+                set forced [expr {$role eq "clear" ? "fall" : "rise"}]
+                set other [expr {$forced eq "fall" ? "rise" : "fall"}]
+                char::open_group "internal_power ()"
+                char::attribute related_pin [char::quoted $async]
+                char::table ${forced}_power power_outputs_1 [list $slews $loads] \
+                    [char::rows [char::figure $cell power,$async,$forced] $count]
+                char::scalar ${other}_power 0
+                char::close_group
+            }
+        }
+
+        char::open_group "timing ()"
+        char::attribute related_pin [char::quoted $clock]
+        char::attribute timing_sense [char::quoted non_unate]
+        char::attribute timing_type [char::quoted rising_edge]
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            char::table $table $delay_template [list $slews $loads] \
+                [char::rows [char::figure $cell arc,$clock,$pin,$table] $count]
+        }
+        char::close_group
+
+        foreach {role async} $asyncs {
+            set level [expr {($role eq "preset") == ($sense eq "true")}]
+            set dir [char::direction $level]
+            char::open_group "timing ()"
+            char::attribute related_pin [char::quoted $async]
+            char::attribute timing_sense [char::quoted [expr {$level ? "negative_unate" : "positive_unate"}]]
+            char::attribute timing_type [char::quoted [expr {$level ? "preset" : "clear"}]]
+            foreach table [list cell_$dir ${dir}_transition] {
+                char::table $table $delay_template [list $slews $loads] \
+                    [char::rows [char::figure $cell arc,$async,$pin,$table] $count]
+            }
+            char::close_group
+        }
+        char::close_group
+        set first 0
+    }
+    char::close_group
+}
