@@ -586,8 +586,10 @@ proc datasheet::document {inputs} {
          switches $output, clock stages included, and the entry of pin $clock alone\
          is that of an edge that leaves $output where it is, so the rising edge of $clock\
          is counted once. Each term is the Liberty internal_power entry at the\
-         reference point. The energy that charges the load\
-         and the leakage are not included. The figures are listed below (source C)." "" \
+         reference point. The energy that charges the load, the leakage and the\
+         energy of the data edge that makes $output toggle, which the Liberty file\
+         holds on the data pin, are not included. The figures are listed below\
+         (source C)." "" \
         [datasheet::table [list Figure $typical_name $slow_name Unit Source] $rows] ""
 
     # 9 Sources

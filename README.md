@@ -26,7 +26,7 @@ Only gums_dffr_1 is drawn so far.
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
 
 gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
-Its device widths are first values chosen to fit the channel, and the balanced sizing comes with characterisation.
+Its datasheet is doc/datasheets/gums_dffr_1.md.
 
 ## 2. Layout
 
@@ -61,19 +61,73 @@ The wiring of a family is written in its own procedure (gums/dff.tcl), apart fro
 The two descriptions share the device names, types and widths, which the layout reads from the table to place each device, and nothing else.
 Every net, the column order and the split gates (columns whose n and p gates differ) are named by the floorplan itself, so LVS compares two independent descriptions of the connectivity.
 
-## 3. Set-up
+## 3. Sizing
 
-On a machine with the tools of Section 4, two commands build and check the library:
+The clock-to-Q imbalance of a cell, abs(rise - fall) / mean, is held to 2.5 % at the worse corner by scripts/size.tcl, against the 5 % limit of the specification.
+The search builds a copy of the tree for every trial, checks it with the sign-off's rule and abutment checks, extracts it with `signoff extract` and simulates both corners with the procedures of the clock-to-Q bench.
+Its free widths are clk1_n and out_p on the path of a rising Q, and clk2_p and out_n on the path of a falling Q.
+A width that the layout refuses becomes the bound of that width.
+The result is written to gums/sizing.tcl, which CI never regenerates.
+
+The bounds and the result of the last search on gums_dffr_1 are listed below.
+
+| Width | Bound (um) | Set by | Result (um) |
+|---|---|---|---|
+| out_p | 0.75 | poly contact lane C | 0.52 |
+| out_n | 0.615 | nsdm edge of the template | 0.61 |
+| clk1_n | 0.615 | nsdm edge of the template | 0.42 |
+| clk2_p | 0.42 | poly contact lane H | 0.42 |
+
+clk1_n moved the balance by less than 0.1 point for 0.05 um, so out_p alone settled it.
+The bench tcq_dffr_1 of `signoff run` then gives the figures below, at an input slew of 50 ps and 5 fF on Q.
+
+| Corner | Rise (ps) | Fall (ps) | Imbalance | dfrtp_1, extracted |
+|---|---|---|---|---|
+| tt_025C_1v80 | 458.99 | 459.24 | 0.06 % | 9.94 % |
+| ss_100C_1v60 | 794.38 | 791.18 | 0.40 % | 10.51 % |
+
+## 4. Characterisation and Models
+
+The Liberty files lib/gums__tt_025C_1v80.lib and lib/gums__ss_100C_1v60.lib are written by char/ from the netlists of `signoff extract`.
+One ngspice process runs each cell at each corner, and a Tcl worker drives it in pipe mode through every trial, so the device models are loaded once.
+Workers run up to `nproc` at a time, one run folder each, and every ngspice process is single-threaded.
+Every trial starts from an asynchronous reset at t = 0 and reaches the state it needs through the cell's own pins.
+
+Thresholds, units and the input ramp are those of the kit: delay at 50 %, slew from 20 % to 80 %, and a straight ramp whose 20 % to 80 % time is the index.
+The tables are listed below.
+
+| Table | Index |
+|---|---|
+| CLK to Q and RESET_B to Q delay, slew and internal energy | slew 0.01, 0.05, 0.15, 0.4, 0.7, 1.0 ns by load 0.5, 2, 5, 12, 30 fF (times the drive) |
+| setup, hold, recovery, removal | related and constrained slew 0.01, 0.05, 1.0 ns |
+| minimum pulse width of CLK high, CLK low, RESET_B low | single value at 50 ps |
+| pin capacitance, input internal energy | charge over swing and supply energy of an edge that leaves Q where it is |
+| leakage | every state of CLK, D, RESET_B and Q |
+
+The slew point at 0.7 ns holds the bend of the RESET_B to Q slew at ss, which is flat to about 0.6 ns.
+A timing check is the least value at which the cell still gives the expected bit two settling times after the last edge, with every output that must hold its level kept within 10 % of its rail.
+Each bisection starts from the result of the neighbouring grid point and stops at 1 ps.
+A failed simulation, an unparsed measurement or a bisection that does not converge in 40 trials stops the run with the cell, corner and point, and leaves no Liberty file.
+In gums_dffr_1, recovery and removal are one boundary about 300 ps after the clock edge at tt, because reset acts on the master only through its feedback while CLK is high.
+
+The Verilog model verilog/CELL.v is written by scripts/write_verilog.tcl from the typical Liberty file, and each specify delay and timing check is the table entry at the reference point (50 ps, 5 fF).
+The datasheet doc/datasheets/CELL.md is written by scripts/write_datasheet.tcl from both Liberty files, the LEF and the figures of the clock-to-Q bench, and each figure names the run that made it.
+`signoff run` compares every committed view with the one just built.
+
+## 5. Set-up
+
+On a machine with the tools of Section 6, two commands build and check the library:
 
 ```
 make
 make check
 ```
 
-`make` generates every drawn cell and writes its views.
+`make` generates every drawn cell, extracts it, characterises it and writes its views, the Verilog model and the datasheet into build/.
+`make views` copies them to the committed folders.
 `make check` runs the test suites (`tclsh tests/all.tcl`) and then `signoff run signoff/gums.toml`.
 
-## 4. Tools
+## 6. Tools
 
 The tools below must be on the PATH.
 
@@ -82,7 +136,9 @@ The tools below must be on the PATH.
 | Magic | layout generation, extraction, LEF |
 | netgen | LVS inside `signoff` |
 | ngspice | characterisation and benches |
-| OpenSTA (`sta`) | reading the Liberty files |
+| KLayout Python module (`$PYTHON_EXE`) | reading the kit's GDS for the row template |
+| OpenSTA (`sta`), Yosys | reading the Liberty files and the Verilog model |
+| Icarus Verilog | testbench of the Verilog model |
 | OpenROAD-flow-scripts | place and route of the proof block (`FLOW_HOME`) |
 | sky130A | the PDK, under `PDK_ROOT` |
 | `signoff` | sign-off of the library |
@@ -92,23 +148,24 @@ The last line of its output is the verdict.
 Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-## 5. Repository Layout
+## 7. Repository Layout
 
 The folders are listed below.
+Those marked planned do not exist yet.
 
 | Folder | Contents |
 |---|---|
-| gums/ | generator: rules, sizing, device tables, placement, routing, view writers |
-| scripts/ | read_template.tcl (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl |
+| gums/ | generator: rules, sizing, device tables, placement, routing, view writers, Liberty reader |
+| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl |
 | cdl/, lef/, lib/, verilog/ | committed views |
-| char/ | characteriser and its decks |
+| char/ | characteriser |
 | benches/ | specification benches and their measurement procedures |
-| block/ | proof block, its kit-pair variant and the block study |
+| block/ | planned: proof block, its kit-pair variant and the block study |
 | signoff/ | gums.toml, gums.limits.toml, pending |
-| tests/ | test suites, runner (all.tcl), misses.txt, cases/, fixtures/, faults/ |
-| doc/ | design review record, datasheets |
+| tests/ | test suites, runner (all.tcl), misses.txt, cases/; planned: fixtures/, faults/ |
+| doc/ | design review record, datasheets/ |
 
-## 6. Build Times
+## 8. Build Times
 
 The build times below were measured on an eight-core machine of this project, from a clean build folder, with `/usr/bin/time`.
 The two-core figures are taken with `taskset -c 0,1` in front of the command.
@@ -122,7 +179,7 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 One cell is built so far, so `make` runs one Magic process and gains nothing from more cores.
 
-## 7. Open Items
+## 9. Open Items
 
 Every cell, specification row, goal, fault and document that is not built or not met yet has a row with its reason in signoff/pending.
 Known failing test cases are listed with their reasons in tests/misses.txt.
