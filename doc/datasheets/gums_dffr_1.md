@@ -85,7 +85,7 @@ The timing checks below are Liberty entries with both edges at the reference sle
 
 ## 8. Energy
 
-The energy per cycle is the internal energy of one clock cycle in which CLK rises and falls once and Q toggles, taken as the mean of a cycle with Q rising and one with Q falling: E = E(CLK falling) + (E(Q rising) + E(Q falling)) / 2. The entry of Q from CLK holds all the energy of the rising edge that switches Q, clock stages included, and the entry of pin CLK alone is that of an edge that leaves Q where it is, so the rising edge of CLK is counted once. Each term is the Liberty internal_power entry at the reference point. The energy that charges the load and the leakage are not included. The figures are listed below (source C).
+The energy per cycle is the internal energy of one clock cycle in which CLK rises and falls once and Q toggles, taken as the mean of a cycle with Q rising and one with Q falling: E = E(CLK falling) + (E(Q rising) + E(Q falling)) / 2. The entry of Q from CLK holds all the energy of the rising edge that switches Q, clock stages included, and the entry of pin CLK alone is that of an edge that leaves Q where it is, so the rising edge of CLK is counted once. Each term is the Liberty internal_power entry at the reference point. The energy that charges the load, the leakage and the energy of the data edge that makes Q toggle, which the Liberty file holds on the data pin, are not included. The figures are listed below (source C).
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
