@@ -78,18 +78,18 @@ proc gums::snap {value offset pitch} {
     return [gums::from_nm [expr {$offset_nm + $index * $pitch_nm}]]
 }
 
+# A value within 1e-6 nm of a track counts as on it, for the same reason.
 proc gums::snap_down {value offset pitch} {
     lassign [gums::grid_nm $offset $pitch] offset_nm pitch_nm
-    set value_nm [gums::to_nm value $value]
-    set index [gums::track_below $value_nm $offset_nm $pitch_nm]
+    set value_nm [expr {[gums::track_number value $value] * 1000.0}]
+    set index [expr {entier(floor(($value_nm - $offset_nm + 1e-6) / $pitch_nm))}]
     return [gums::from_nm [expr {$offset_nm + $index * $pitch_nm}]]
 }
 
 proc gums::snap_up {value offset pitch} {
     lassign [gums::grid_nm $offset $pitch] offset_nm pitch_nm
-    set value_nm [gums::to_nm value $value]
-    set index [gums::track_below $value_nm $offset_nm $pitch_nm]
-    if {$value_nm > $offset_nm + $index * $pitch_nm} { incr index }
+    set value_nm [expr {[gums::track_number value $value] * 1000.0}]
+    set index [expr {entier(ceil(($value_nm - $offset_nm - 1e-6) / $pitch_nm))}]
     return [gums::from_nm [expr {$offset_nm + $index * $pitch_nm}]]
 }
 

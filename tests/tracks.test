@@ -64,6 +64,16 @@ test tracks-2.1 {snap_down below, on and above a track} -body {
          [gums::snap_down 0.691 0.23 0.46] [gums::snap_down -0.24 0.23 0.46]
 } -result {0.23 0.69 0.69 -0.69}
 
+test tracks-2.3 {snap_down of a value 0.1 nm under a track stays below it} -body {
+    list [gums::snap_down 0.6899 0.23 0.46] [gums::snap_down -0.2301 0.23 0.46] \
+         [gums::snap_down [expr {0.1 + 0.59}] 0.23 0.46]
+} -result {0.23 -0.69 0.69}
+
+test tracks-2.4 {snap_up of a value 0.1 nm over a track stays above it} -body {
+    list [gums::snap_up 0.2301 0.23 0.46] [gums::snap_up -0.2299 0.23 0.46] \
+         [gums::snap_up [expr {0.1 + 0.13}] 0.23 0.46]
+} -result {0.69 0.23 0.23}
+
 test tracks-2.2 {snap_up below, on and above a track} -body {
     list [gums::snap_up 0.689 0.23 0.46] [gums::snap_up 0.69 0.23 0.46] \
          [gums::snap_up 0.691 0.23 0.46] [gums::snap_up -0.24 0.23 0.46]
