@@ -76,8 +76,9 @@ open figure stands in signoff/pending until then.
        trial is a short window from a settled state, and each bisection starts
        from the neighbouring point and stops at 1 ps. Step budgets are for two
        cores and are replaced by measured times.
-     - issue to come: sizing and characterisation (CI time measured on two
-       cores with ``taskset -c 0,1`` and recorded in the README)
+     - char/, which drives one ngspice process per cell and corner in pipe
+       mode; tests/char.test. The times on two cores (``taskset -c 0,1``) are
+       recorded in the README, Section 8.
    * - R5
      - high
      - sky130_fd_pr__nfet_01v8 has no ngspice model below W = 0.42 um. A
@@ -87,9 +88,9 @@ open figure stands in signoff/pending until then.
        refused.
      - tests/devices.test (0.36 um and 0.419 um must be refused, 0.42 um
        accepted) and tests/generator.test (generator-3.1, a 0.36 um nfet in
-       the sizing table stops the Magic build). The
-       logic and arcs checks of every cell follow in the issue to come:
-       sizing and characterisation.
+       the sizing table stops the Magic build). The logic and arcs checks
+       of ``signoff run`` pass for gums_dffr_1 at both corners, and the
+       other cells follow with their issues.
    * - R6
      - medium
      - The central cells must route before any other cell is drawn, but the

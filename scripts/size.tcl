@@ -674,7 +674,7 @@ proc size::main {arguments} {
     set usage "usage: tclsh scripts/size.tcl ?-cell CELL? ?-trials N? ?-work FOLDER? ?-out FILE?"
     set cell   gums_dffr_1
     set trials [dict get $size::defaults trials]
-    set work   /tmp/size/$cell
+    set work   [file join $root build size $cell]
     set out    [file join $root gums sizing.tcl]
     foreach {option value} $arguments {
         switch -- $option {

@@ -250,7 +250,7 @@ test char-3.8 {a trial that answers neither 0 nor 1 fails} -body {
 
 set writer_cell [source [file join $cases writer_cell.tcl]]
 
-test char-4.1 {the writer gives the hand-written fragments} -body {
+test char-4.1 {the writer gives the expected fragments} -body {
     missing_fragments [char::liberty_text tt_025C_1v80 [list $writer_cell]] \
         [file join $cases writer.expected]
 } -result 0

@@ -265,7 +265,7 @@ proc listing_case {name} {
     return [sample_with [fake_python $name [file join $cases $name.listing]]]
 }
 
-tcltest::test listing_nominal {hand-written listing of both cells} -body {
+tcltest::test listing_nominal {listing of both cells written for the test} -body {
     dict get [listing_case listing_nominal] rail VGND met1
 } -result {-0.24 0.24}
 

@@ -87,7 +87,7 @@ proc most {key} {
 # Linear algebra and one step
 # ----------------------------------------------------------------------------
 
-test size-1.1 {a 2 by 2 system solved by hand} -body {
+test size-1.1 {a 2 by 2 system with a worked solution} -body {
     lmap value [size::solve {{2 1} {1 3}} {3 5}] {format %.4f $value}
 } -result {0.8000 1.4000}
 

@@ -293,7 +293,7 @@ test tcq-4.1 {the bench at tt prints every figure} -body {
     list $code $names
 } -result {0 {rise_ps fall_ps imbalance_pct kit_rise_ps kit_fall_ps kit_imbalance_pct}}
 
-test tcq-4.2 {a plain deck written by hand agrees with the bench to 0.1 ps at tt} -body {
+test tcq-4.2 {a separate plain deck agrees with the bench to 0.1 ps at tt} -body {
     set text [string map [list @PDK_ROOT@ $pdk @NETLIST@ $netlist] \
                   [read_file [file join $cases cross_tt.sp]]]
     set output [spice [file join $scratch cross] $text]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# writer_cell.tcl    Hand-written figures of a 2 by 2 gums_dffr_1
+# writer_cell.tcl    Worked figures of a 2 by 2 gums_dffr_1
 # ----------------------------------------------------------------------------
 
 dict create \

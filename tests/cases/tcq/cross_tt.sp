@@ -1,4 +1,4 @@
-* gums_dffr_1 clock-to-Q by hand, tt 1.80 V 25 C, 50 ps clock slew, 5 fF
+* gums_dffr_1 clock-to-Q, plain deck, tt 1.80 V 25 C, 50 ps clock slew, 5 fF
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include @NETLIST@
 .temp 25

@@ -1,7 +1,7 @@
 /* ----------------------------------------------------------------------------
    gums__ss_100C_1v60.lib    Test case: gums_dffr_1 at ss, made-up values
    ----------------------------------------------------------------------------
-   Written by hand in the form of the kit's dfrtp_1, like the tt case, but
+   Written directly in the form of the kit's dfrtp_1, like the tt case, but
    the delay template has the load as its first variable, so that a table is
    read by the names of its variables and not by their order. */
 library ("gums__ss_100C_1v60") {

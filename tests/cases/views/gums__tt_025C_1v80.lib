@@ -1,7 +1,7 @@
 /* ----------------------------------------------------------------------------
    gums__tt_025C_1v80.lib    Test case: gums_dffr_1 at tt, made-up values
    ----------------------------------------------------------------------------
-   Written by hand in the form of the kit's dfrtp_1. The reference point
+   Written directly in the form of the kit's dfrtp_1. The reference point
    (0.05 ns, 0.005 pF) is index 2 of each delay axis, and of the related pin
    axis but index 1 of the constrained pin axis of the checks, so that an
    exchanged axis reads another entry. */

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 // With CHECK_DELAYS defined (and iverilog -gspecify), the time from each edge
 // to the change of Q is compared with RISE, FALL and RESET, in ns, which the
-// test gives from the Liberty case by hand.
+// test gives read from the Liberty case.
 
 `timescale 1ns / 1ps
 

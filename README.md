@@ -172,12 +172,15 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 | Command | Two cores | Eight cores |
 |---|---|---|
-| `make` | 2.1 s | 2.1 s |
-| `tclsh tests/all.tcl` | 21.8 s | 21.0 s |
-| `signoff run signoff/gums.toml` | 15.7 s | 12.5 s |
-| `bash .ci/run` on a fresh clone | 39.2 s | 36.5 s |
+| `make` | 75.9 s | 68.8 s |
+| characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
+| `tclsh tests/all.tcl` | 93.1 s | 98.2 s |
+| `signoff run signoff/gums.toml` | 17.8 s | 10.1 s |
+| `bash .ci/run` on a fresh clone | 170.0 s | @CI8@ |
 
-One cell is built so far, so `make` runs one Magic process and gains nothing from more cores.
+Characterisation is most of `make`.
+It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
+The test suites run one after the other.
 
 ## 9. Open Items
 
