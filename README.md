@@ -176,7 +176,7 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 | characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
 | `tclsh tests/all.tcl` | 93.1 s | 98.2 s |
 | `signoff run signoff/gums.toml` | 17.8 s | 10.1 s |
-| `bash .ci/run` on a fresh clone | 170.0 s | @CI8@ |
+| `bash .ci/run` on a fresh clone | 170.0 s | 181.1 s |
 
 Characterisation is most of `make`.
 It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
