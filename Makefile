@@ -59,7 +59,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 $(KIT_NET):
 	signoff extract signoff/gums.toml $(KIT)
 
-$(LIB) &: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard char/*.tcl)
+$(LIB) &: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard char/*.tcl) gums/spice.tcl
 	tclsh char/char.tcl -netlists build/extracted -lef lef -out build/lib -work build/char $(CELLS)
 
 build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl gums/liberty.tcl
@@ -69,7 +69,7 @@ build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl gums/liberty.tcl
 # Benches and datasheets
 # ----------------------------------------------------------------------------
 
-build/bench/tcq_%.csv: build/extracted/gums_%.spice $(KIT_NET) $(wildcard benches/*.tcl) signoff/gums.toml
+build/bench/tcq_%.csv: build/extracted/gums_%.spice $(KIT_NET) $(wildcard benches/*.tcl) gums/spice.tcl signoff/gums.toml
 	@mkdir -p build/bench
 	signoff sim signoff/gums.toml tcq_$* > build/bench/tcq_$*.txt
 	cp build/signoff/gums.sim.tcq_$*/spec/values.csv $@

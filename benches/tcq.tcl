@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] gums spice.tcl]
 
 namespace eval tcq {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -32,27 +33,6 @@ namespace eval tcq {
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-
-# Port list of SUBCKT in the file NETLIST.
-proc tcq::ports {netlist subckt} {
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist"
-    }
-    set text [read [set handle [open $netlist r]]][close $handle]
-    set text [regsub -all {\n\+} $text " "]
-    set pattern "^\\s*\\.subckt\\s+[regsub -all {\W} $subckt {\\&}]\\s+(\[^\\n\]*)$"
-    if {![regexp -nocase -line $pattern $text -> ports]} {
-        error "$netlist holds no subcircuit $subckt"
-    }
-    set result {}
-    foreach word $ports {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend result $word
-    }
-    return $result
-}
 
 # Load on Q from the drive suffix of the cell name, in fF.
 proc tcq::load {cell} {
@@ -109,7 +89,7 @@ proc tcq::deck {title models vdd duts} {
         dict with dut {
             lappend lines ".include $netlist"
             set nodes {}
-            foreach port [tcq::ports $netlist $cell] {
+            foreach port [gums::subckt_ports $netlist $cell] {
                 if {$port eq "Q"} {
                     lappend nodes q_$tag
                 } elseif {[dict exists $port_nodes $port]} {

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set char_dir [file dirname [file normalize [info script]]]
+source [file join [file dirname $char_dir] gums spice.tcl]
 foreach part {family grid spice trial scenario arcs bisect constraint leakage cell liberty between} {
     source [file join $char_dir $part.tcl]
 }

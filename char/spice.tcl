@@ -33,27 +33,6 @@ proc char::ngspice_command {} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# Ports of the .subckt line of a cell in a netlist, continuation lines joined.
-proc char::subckt_ports {netlist cell} {
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"
-            && [string tolower [lindex $words 1]] eq [string tolower $cell]} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} { break }
-                lappend ports $word
-            }
-            return $ports
-        }
-    }
-    error "netlist $netlist has no subcircuit $cell"
-}
-
 proc char::node {port} {
     switch -- $port {
         VPWR - VPB { return vpwr }
@@ -112,7 +91,7 @@ proc char::open_session {cell corner_name netlist folder} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
     }
-    set ports [char::subckt_ports $netlist $cell]
+    set ports [gums::subckt_ports $netlist $cell]
     if {[string toupper $ports] ne [dict get $family ports]} {
         error "netlist ports '$ports' differ from '[dict get $family ports]'"
     }

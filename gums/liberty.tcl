@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# liberty.tcl    Liberty reader for the views and datasheets
+# liberty.tcl    Liberty reader and view files for the writers
 # ----------------------------------------------------------------------------
 # A group is a dict: kind, arguments, name, path, where (path, file and line),
 # attributes (simple, name to value), complex (name to a list of argument
@@ -566,4 +566,18 @@ proc gums::reference_point {cell} {
         default { gums::liberty_error "cell $cell has drive $drive, which has no reference load" }
     }
     return [dict create slew 0.05 load $load]
+}
+
+# ----------------------------------------------------------------------------
+# View files
+# ----------------------------------------------------------------------------
+
+# The text goes to a temporary name first, so a failed write never leaves a
+# partial view under the real one.
+proc gums::write_view {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
 }

@@ -716,13 +716,7 @@ proc datasheet::main {arguments} {
         typical_path $path(typical) slow_path $path(slow) bench_path $bench_path \
         lef_path $lef_path kit_path [datasheet::display_path $kit_path]]]
 
-    set folder [dict get $options -out]
-    file mkdir $folder
-    set target [file join $folder $cell_name.md]
-    set channel [open $target.tmp w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $target.tmp $target
+    gums::write_view [file join [dict get $options -out] $cell_name.md] $text
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

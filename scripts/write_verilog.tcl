@@ -526,13 +526,8 @@ proc verilog::main {arguments} {
         dict set texts $cell [verilog::model [verilog::describe $library $cell] $source \
                                   [dict get $library name]]
     }
-    file mkdir $folder
     dict for {cell text} $texts {
-        set path [file join $folder $cell.v]
-        set channel [open $path.tmp w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $path.tmp $path
+        gums::write_view [file join $folder $cell.v] $text
     }
 }
 

@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {family grid spice trial scenario arcs bisect constraint leakage cell liberty between} {
     source [file join $root char $part.tcl]
 }
+source [file join $root gums spice.tcl]
 if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set pdk $env(PDK_ROOT)
 set cases [file join $root tests cases char]
@@ -119,8 +120,16 @@ test char-1.8 {a measurement of nan fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 test char-1.9 {continuation lines of the subcircuit are read} -body {
-    char::subckt_ports [file join $cases netlists gums_dffr_1.spice] gums_dffr_1
+    gums::subckt_ports [file join $cases netlists gums_dffr_1.spice] gums_dffr_1
 } -result {CLK D RESET_B VGND VNB VPB VPWR Q}
+
+test char-1.10 {a netlist without the cell's subcircuit fails} -body {
+    gums::subckt_ports [file join $cases netlists gums_dffr_1.spice] gums_dffr_2
+} -returnCodes error -match glob -result {netlist */gums_dffr_1.spice has no subcircuit gums_dffr_2}
+
+test char-1.11 {a missing netlist fails before it is opened} -body {
+    gums::subckt_ports [file join $cases netlists none.spice] gums_dffr_1
+} -returnCodes error -match glob -result {no netlist */none.spice}
 
 # ----------------------------------------------------------------------------
 # Levels and picks

@@ -249,10 +249,11 @@ test tcq-3.1 {a missing netlist stops the bench with a message} -body {
 
 test tcq-3.2 {a missing kit netlist stops the bench with a message} -setup {
     set tree [file join $scratch tree]
-    file mkdir [file join $tree benches] [file join $tree build extracted]
+    file mkdir [file join $tree benches] [file join $tree gums] [file join $tree build extracted]
     foreach name {tcq.tcl measure.tcl} {
         file copy -force [file join $root benches $name] [file join $tree benches]
     }
+    file copy -force [file join $root gums spice.tcl] [file join $tree gums]
 } -body {
     lassign [run_bench [file join $scratch nokit] $header_tt $netlist \
                  [file join $tree benches tcq.tcl]] code output errors
