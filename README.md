@@ -155,7 +155,7 @@ Those marked planned do not exist yet.
 
 | Folder | Contents |
 |---|---|
-| gums/ | generator: rules, sizing, device tables, placement, routing, view writers, Liberty reader |
+| gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader and SPICE port reader shared by the scripts, char/ and benches/ |
 | scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
