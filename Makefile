@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := gums_dffr_1
+# Cells whose schematic exists and whose layout is not drawn yet
+DESIGNED := gums_wddlff_1
 KIT     := sky130_fd_sc_hd__dfrtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 ifeq ($(PDK_ROOT),)
@@ -15,7 +17,7 @@ LAYOUT_SOURCES := $(foreach part,rules sizing netlist devices tracks layout dff 
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
-CDL       := $(CELLS:%=build/cdl/%.cdl)
+CDL       := $(CELLS:%=build/cdl/%.cdl) $(DESIGNED:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_NET   := $(KIT:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/gums__%.lib)

@@ -152,3 +152,52 @@ proc measure::figure {name value {digits 3}} {
     }
     return [format "%s = %.*f" $name $digits $value]
 }
+
+# ----------------------------------------------------------------------------
+# Benches under signoff
+# ----------------------------------------------------------------------------
+
+# The environment that signoff gives a command bench, checked: a dict of
+# vdd, header, netlist, dir and corner.
+proc measure::signoff_env {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; the bench runs under signoff"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![measure::finite $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD '$vdd' is not a supply voltage"
+    }
+    if {![file isfile $env(SIGNOFF_HEADER)]} {
+        error "no model header $env(SIGNOFF_HEADER)"
+    }
+    if {![file isfile $env(SIGNOFF_NETLIST)]} {
+        error "no netlist $env(SIGNOFF_NETLIST)"
+    }
+    return [dict create vdd $vdd header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+                dir $env(SIGNOFF_DIR) corner $env(SIGNOFF_CORNER)]
+}
+
+# Instance line of CELL tagged TAG: every output in OUTPUTS on the node of
+# its lower-case name and the tag (q_TAG), every other port on the node
+# that PORT_NODES gives it.
+proc measure::instance {tag cell netlist port_nodes outputs} {
+    set nodes {}
+    foreach port [gums::subckt_ports $netlist $cell] {
+        if {$port in $outputs} {
+            lappend nodes [string tolower $port]_$tag
+        } elseif {[dict exists $port_nodes $port]} {
+            lappend nodes [dict get $port_nodes $port]
+        } else {
+            error "$cell has a port $port that the bench cannot drive"
+        }
+    }
+    foreach port $outputs {
+        if {"[string tolower $port]_$tag" ni $nodes} {
+            error "$cell has no port $port"
+        }
+    }
+    return "X$tag [join $nodes] $cell"
+}

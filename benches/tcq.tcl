@@ -88,20 +88,7 @@ proc tcq::deck {title models vdd duts} {
     foreach dut $duts {
         dict with dut {
             lappend lines ".include $netlist"
-            set nodes {}
-            foreach port [gums::subckt_ports $netlist $cell] {
-                if {$port eq "Q"} {
-                    lappend nodes q_$tag
-                } elseif {[dict exists $port_nodes $port]} {
-                    lappend nodes [dict get $port_nodes $port]
-                } else {
-                    error "$cell has a port $port that the bench cannot drive"
-                }
-            }
-            if {"q_$tag" ni $nodes} {
-                error "$cell has no port Q"
-            }
-            lappend lines "X$tag [join $nodes] $cell"
+            lappend lines [measure::instance $tag $cell $netlist $port_nodes {Q}]
             lappend lines [format "C$tag q_$tag 0 %gf" $load_ff]
         }
     }
@@ -176,28 +163,13 @@ proc tcq::measure {folder title models vdd duts} {
 
 # tclsh benches/tcq.tcl CELL KIT_CELL, started by signoff in the project root.
 proc tcq::main {arguments} {
-    global env
     variable root
 
     if {[llength $arguments] != 2} {
         error "usage: tclsh benches/tcq.tcl CELL KIT_CELL"
     }
     lassign $arguments cell kit_cell
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set; the bench runs under signoff"
-        }
-    }
-    set vdd $env(SIGNOFF_VDD)
-    if {![measure::finite $vdd] || $vdd <= 0} {
-        error "SIGNOFF_VDD '$vdd' is not a supply voltage"
-    }
-    if {![file isfile $env(SIGNOFF_HEADER)]} {
-        error "no model header $env(SIGNOFF_HEADER)"
-    }
-    if {![file isfile $env(SIGNOFF_NETLIST)]} {
-        error "no netlist $env(SIGNOFF_NETLIST)"
-    }
+    set run [measure::signoff_env]
 
     set kit_netlist [file join $root build extracted $kit_cell.spice]
     if {![file isfile $kit_netlist]} {
@@ -206,12 +178,12 @@ proc tcq::main {arguments} {
     }
     set load [tcq::load $cell]
     set duts [list \
-        [dict create tag gums cell $cell     netlist $env(SIGNOFF_NETLIST) load_ff $load] \
+        [dict create tag gums cell $cell     netlist [dict get $run netlist] load_ff $load] \
         [dict create tag kit  cell $kit_cell netlist $kit_netlist          load_ff $load]]
 
-    set models ".include $env(SIGNOFF_HEADER)"
-    set title "tcq bench, $cell and $kit_cell, $env(SIGNOFF_CORNER)"
-    set figures [tcq::measure $env(SIGNOFF_DIR) $title $models $vdd $duts]
+    set models ".include [dict get $run header]"
+    set title "tcq bench, $cell and $kit_cell, [dict get $run corner]"
+    set figures [tcq::measure [dict get $run dir] $title $models [dict get $run vdd] $duts]
 
     foreach {tag prefix} {gums "" kit kit_} {
         set rise [dict get $figures $tag rise_ps]

@@ -11,8 +11,11 @@ for SKY130, with a dual-rail WDDL register among them. The plan for the
 library, GUMS Flip-Flop Library for SKY130: Architecture and Specification, was
 checked before any design work, and the Design Review of the GUMS Plan gave
 eight findings. A second review of the plan gave five further cases, all of
-which concern the dual-rail register gums_wddlff. This record keeps every
-finding with the fix adopted and the test or sign-off run that covers it.
+which concern the dual-rail register gums_wddlff. Case W3 changed the reset of
+that register, and a review of the reset change gave three more cases. A
+schematic prototype of the register then gave three findings against the
+specification. This record keeps every finding with the fix adopted and the
+test or sign-off run that covers it.
 
 
 1. Findings of the Plan Review
@@ -132,13 +135,15 @@ open figure stands in signoff/pending until then.
 =============================
 
 The five cases of the second review of the plan are listed below with the rule
-adopted for gums_wddlff. None of them is built yet, so each is held open by the
-row of signoff/pending given in the last column. The rules are described in the
+adopted for gums_wddlff. W3 and W5 are built in the device table of
+gums_wddlff_1, whose layout is not drawn yet.
+The other three are not built yet, so each is held open by the row of
+signoff/pending given in the last column. The rules are described in the
 gums_wddlff datasheet section.
 
 .. list-table:: Cases W1 to W5
    :header-rows: 1
-   :widths: 5 33 33 10 19
+   :widths: 5 30 30 16 19
 
    * - Id
      - Case
@@ -166,11 +171,16 @@ gums_wddlff datasheet section.
    * - W3
      - When RESET_B clears both rails, a register with feedback (a toggle with
        D = Q_N and D_N = Q) stays at the spacer after reset for ever.
-     - RESET_B stores the valid pair (0,1) in master and slave, with matching
-       dummy devices in the opposite half. The outputs stay at the spacer
-       while CLK is high, and the Liberty and Verilog models follow.
-     - not built yet
-     - cell:gums_wddlff_1:reset
+     - A low RESET_B holds the cell in precharge through the internal clock
+       (CKB = NOR(CLK, RST), CK = NOT CKB). The outputs stay at the spacer,
+       the master is cleared, and a mirrored pair of reset devices stores the
+       valid pair (0,1) in the slave only. Each half carries a dummy copy of
+       the reset device of the opposite half. The Liberty and Verilog models
+       follow.
+     - built in the device table; tests/wddlff.test covers it on the
+       schematic
+     - cell:gums_wddlff_1:extracted (the same cases on the extracted
+       netlist once the cell is drawn)
    * - W4
      - No timing check makes D and D_N return to the spacer before CLK falls.
        A slow falling data path then charges the master from the old data,
@@ -185,5 +195,122 @@ gums_wddlff datasheet section.
        because CKD1 stays high for about P0 after CK falls. Whether it pulses
        depends on when the data arrives, so the charge depends on the data.
      - The slave input is x_r = m_r AND CKD1 AND CK.
+     - built in the device table (x_r = m_r AND CKD1 AND CK)
+     - none
+
+
+3. Cases of the Reset Review
+============================
+
+Because case W3 changed the architecture, the changed section was read once
+more by a single reviewer who had only the requirements and that section.
+Reset assertion and release were worked through each clock phase at ss
+(1.60 V, 100 C), with short ngspice runs of minimum inverter pairs, in which
+one pair takes about 140 ps. X1 was rated high, and X2 and X3 medium. The
+three cases are listed below with the rule adopted and the run that covers
+each.
+
+.. list-table:: Cases X1 to X3
+   :header-rows: 1
+   :widths: 5 30 25 15 25
+
+   * - Id
+     - Case
+     - Rule adopted
+     - Status
+     - Covered by
+   * - X1
+     - When RESET_B is released 0 to 40 ps before CLK rises, CK goes low for
+       only 110 to 150 ps. CKD2 never falls, so the next rising edge of CLK
+       has no P0 interval, and a toggle stores (0,0) and never leaves it.
+     - A Liberty recovery check of RESET_B against the rising edge of CLK. A
+       recovery trial passes only if the next capture is correct and the
+       discharge residual stays within its limit in that cycle.
+     - expected to fail; listed as a miss
+     - tests/wddlff.test. In gums_wddlff_1 a release 0 to 40 ps before the
+       edge leaves CK high and is harmless, and the failing window lies a few
+       hundred picoseconds before the edge, where CK falls long enough for P0
+       but not for the master. The case inside that window is listed in
+       tests/misses.txt. The recovery check comes with the Liberty models,
+       and until then the pending row is cell:gums_wddlff_1:recovery.
+   * - X2
+     - The rule that P2 be positive allowed CK and CKD3 to overlap for only
+       about 11 ps at a precharge half-cycle of 520 ps. The master then kept a
+       1, a following 0 gave m = (1,1), and Q = (1,1) was presented.
+     - The minimum CLK high width is the width at which the master is
+       cleared (rule W2). The plan no longer states P2 > 0 as a rule.
      - not built yet
-     - cell:gums_wddlff_1:slave_gate
+     - pending row cell:gums_wddlff_1:clock_high_width
+   * - X3
+     - With CK = NAND(CKB, RESET_B), CKB was still NOT CLK. While RESET_B and
+       CLK are both low, CK and CKB are then both high, the master passes D
+       into the clear stack, and a driver without reset draws current in
+       every low phase.
+     - CKB = NOR(CLK, RST) with RST = NOT RESET_B, and CK = NOT CKB, so CK
+       and CKB are complementary in every state.
+     - built in the device table
+     - tests/wddlff.test, on the schematic, which compares the supply
+       current with RESET_B low and CLK running at 100 MHz against the
+       leakage with CLK stopped
+
+
+4. Findings of the Schematic Prototype
+======================================
+
+The circuit of Architecture and Specification, Section 4.3, was built as a
+schematic of about 100 devices, with 0.5 fF on each internal node and 5 fF
+loads. It was run at tt and ss through the 16-cycle bench, the reset cases
+and a search for the CLK high width. Function and reset were correct at both
+corners. The clock-to-Q imbalance was 0.8 % at tt and 1.9 % at ss, the worst
+Q to Q_N skew was 1.2 ps at tt and 1.7 ps at ss, and the master was cleared
+at a CLK high width of 1.6 ns at ss. These are schematic figures and do not
+stand for the drawn cell.
+
+Three findings of the prototype, all rated high, failed the specification.
+They are listed below. Each rule is checked on the schematic before the cell
+is drawn, and the figures it affects stay open in signoff/pending.
+
+.. list-table:: Findings P1 to P3
+   :header-rows: 1
+   :widths: 5 30 25 15 25
+
+   * - Id
+     - Finding
+     - Rule adopted
+     - Status
+     - Covered by
+   * - P1
+     - The CKD1 term of x_r was taken from the midpoint of the CKD1 inverter
+       pair. It opened the load early and halved P0, so a rail that held a 1
+       in two cycles running was never discharged. The slave was at 52 to
+       55 % of VDD when CKD1 rose, and the spread was 7.4 % at tt and 8.9 %
+       at ss.
+     - The CKD1 term of the slave input switches no earlier than CKD1
+       itself.
+     - checked on the schematic before drawing; the discharge and spread rows
+       stay pending
+     - the schematic run of scripts/wddlff_schematic.tcl, and the pending
+       rows gums:spec:discharge_wddlff_1 and gums:spec:spread_wddlff_1
+   * - P2
+     - Once the CKD1 term was corrected, a P1 made of one plain inverter pair
+       closed the slave with the loading rail at 76 to 81 % of VDD, which is
+       a shortfall of 19 to 24 %.
+     - P1 is long enough for the loading rail to reach 90 % of VDD at ss.
+     - checked on the schematic before drawing; the discharge and spread rows
+       stay pending
+     - the schematic run of scripts/wddlff_schematic.tcl, and the pending
+       rows gums:spec:discharge_wddlff_1 (the reading at slave close of rule
+       W1) and gums:spec:spread_wddlff_1
+   * - P3
+     - An inner node of a series stack that keeps its level while the bit
+       repeats costs charge only when the bit changes. With P1 fixed, this
+       came to about 4.5 fC in the output NOR and a spread of 2.2 % at tt and
+       2.3 % at ss.
+     - The clocked device of each stack is placed at the rail end, or the
+       inner node is reset by a clocked device. The discharge bench also
+       reads the inner nodes.
+     - checked on the schematic before drawing; the discharge and spread rows
+       stay pending
+     - the schematic run of scripts/wddlff_schematic.tcl, and the pending
+       rows gums:spec:discharge_wddlff_1 (over the inner nodes) and
+       gums:spec:spread_wddlff_1

@@ -6,21 +6,24 @@
 gums_wddlff Dual-Rail Register
 ==============================
 
-The cell is not built yet. gums_wddlff_1 and gums_wddlff_2 are described here as
-they will be built, and no figure in this section has been measured.
-
 gums_wddlff is a register for wave dynamic differential logic (WDDL). It holds
 the true and the false bit of a dual-rail signal in one cell, returns every
 internal node pair to the spacer once per cycle, and is drawn as two mirrored,
-identical halves, so that its supply charge per cycle does not depend on the
-data. The register it replaces is built from two sky130_fd_sc_hd__dfrtp_1 flops
-and two sky130_fd_sc_hd__and2b_1 gates (65.06 um2).
+identical halves around a clock column, so that its supply charge per cycle
+does not depend on the data. The register it replaces is built from two
+sky130_fd_sc_hd__dfrtp_1 flops and two sky130_fd_sc_hd__and2b_1 gates (68
+devices, 65.06 um2).
+
+The circuit of gums_wddlff_1 exists as its device table (gums::wddlff_table in
+gums/netlist.tcl) and the CDL written from it (cdl/gums_wddlff_1.cdl). Its
+layout is not drawn yet, so every figure below comes from the schematic.
 
 
 1. Ports
 ========
 
-The ports are listed below. Both drives have the same ports.
+The ports are listed below in the kit's order. Both drives have the same
+ports.
 
 .. list-table:: Ports of gums_wddlff
    :header-rows: 1
@@ -39,36 +42,26 @@ The ports are listed below. Both drives have the same ports.
    * - RESET_B
      - input
      - Asynchronous reset, active low.
+   * - VGND, VNB, VPB, VPWR
+     - supply
+     - Ground, substrate, n-well and power.
    * - Q, Q_N
      - output
      - True and false outputs. Spacer during precharge, the captured pair
        during evaluation.
-   * - VPWR, VGND
-     - supply
-     - Power and ground rails.
-   * - VPB, VNB
-     - supply
-     - N-well and substrate bias.
 
 
 2. Operation
 ============
 
-The register works with the WDDL two-phase clock. D and D_N carry the spacer
-while CLK is high and rise monotonically to a valid pair while CLK is low. The
-pair is captured on the rising edge of CLK. Q and Q_N show the spacer during the
-whole precharge half-cycle and present the captured pair during the following
-evaluation half-cycle.
+D and D_N carry the spacer while CLK is high and rise monotonically to a
+valid pair while CLK is low. The pair is captured on the rising edge of CLK.
+Q and Q_N show the spacer during the whole precharge half-cycle and present
+the captured pair during the following evaluation half-cycle.
 
-Each rail r (true t or false f) has a master m_r, a slave s_r, a slave input
-gate x_r and an output stage. The false half is the true half mirrored about
-the vertical centre line of the cell, and the clock buffer and delay chain are
-placed on that line. CLK is buffered once (CKB, CK), and three delayed copies
-CKD1, CKD2 and CKD3 are taken from CK through inverter pairs. Every window
-therefore starts from the same edge that opens the slave.
-
-The rising edge of CLK is followed by three intervals inside the precharge
-half-cycle. The state of each rail in every interval is listed below.
+The rising edge of the internal clock CK is followed by three intervals
+inside the precharge half-cycle. The state of each rail in every interval is
+listed below.
 
 .. list-table:: Clock windows
    :header-rows: 1
@@ -80,67 +73,197 @@ half-cycle. The state of each rail in every interval is listed below.
      - Output Q_r
    * - P0, CK rising to CKD1 rising
      - closed, holds the captured bit
-     - open, x_r held low, discharges
-     - spacer, forced by CK
-   * - P1, CKD1 rising to CKD2 rising
-     - closed, holds
-     - open, loads x_r = m_r
+     - discharged through P0B
+     - spacer, forced by CKQ
+   * - P1, CKD1 rising to CKD3 rising
+     - closed, held by its keeper
+     - loaded from x_r = m_r AND CKD1 AND CK
      - spacer
-   * - P2, CKD2 rising to CLK falling
-     - cleared to 0 from CKD3 rising
-     - closed, holds
+   * - P2, CKD3 rising to CLK falling
+     - cleared and held at 0
+     - holds
      - spacer
    * - E, CLK low
-     - open, follows D_r up from the spacer
-     - closed, holds
+     - follows D_r up from the spacer
+     - holds
      - Q_r = s_r
 
-The slave is open while CK is high and CKD2 is low. The master is cleared while
-CK and CKD3 are both high, which starts only after the slave has closed. The
-output stage is Q_r = NOR(not s_r, CK).
-
 Every internal node pair is at the spacer within every precharge half-cycle
-(the master in P2, the slave and its gate in P0, the outputs throughout), and
-makes one rising and one falling transition on one of its two rails in every
-cycle, whatever the data. The master does not rely on the spacer at D to
-discharge, because D from a preceding register leaves the spacer only one NOR
-delay after CLK falls.
-
-The nfet that clears the master rail in P2 is the only device that brings the
-master to the spacer before evaluation. Without it, a master rail that holds 1
-in two successive cycles stays high and the charge of the cycle depends on the
-data again.
+and makes one rising and one falling transition on one of its two rails in
+every cycle, whatever the data.
 
 
-3. Slave Gate
-=============
+3. Circuit
+==========
 
-The slave input of each rail is
+The cell has 90 devices: 36 in the clock column and 27 in each half. The
+prototype of the plan needed about 100.
 
-   x_r = m_r AND CKD1 AND CK
+3.1 Clock column
+----------------
 
-CKD1 stays high for about one P0 interval after CK falls. Without the CK term,
-a master rail that rises early in evaluation would pulse x_r after CLK falls,
-and the charge would depend on when the data arrives.
+RST = NOT RESET_B, and the first clock stage is CKB = NOR(CLK, RST) with
+CK = NOT CKB, so that CK and CKB stay complementary in every state and a low
+RESET_B holds the cell in precharge. The delayed clocks come from CK through
+a chain of inverters, listed below with their place in the chain.
+
+.. list-table:: Clock chain
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Net
+     - Inverters after CK
+     - Use
+   * - CKQ
+     - 2
+     - spacer of the output stage
+   * - CKD1B, CKD1
+     - 3, 4
+     - end of P0, start of P1
+   * - CKD2B, CKD2
+     - 5, 6
+     - points of the chain only
+   * - CKD3B, CKD3
+     - 11, 12
+     - master clear, end of P1
+
+P0B = NAND(CK, CKD1B) is low from CK rising until CKD1B falls, one inverter
+before CKD1 rises.
+
+3.2 One rail
+------------
+
+Each half holds one rail r (t for the true rail, f for the false rail). Its
+stages are listed below.
+
+.. list-table:: Stages of one rail
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Stage
+     - Devices
+   * - master m_r
+     - a pfet from D_r gated by CK; a clear stack (CKD3 on m_r, CK at the
+       rail); a keeper pfet gated by xb_r
+   * - load gate
+     - xb_r = NAND(m_r, CKD1, CK), with m_r at the output end of the stack
+       and CK at the rail; x_r = NOT xb_r
+   * - slave
+     - sb_r = NAND(s_r, P0B) and s_r = NOT sb_r; an nfet gated by x_r pulls
+       sb_r low
+   * - reset
+     - an nfet gated by RS on s_r; a stack gated by RSB and CKD1 on sb_r
+   * - output
+     - Q_r = NOR(sb_r, CKQ), with CKQ at the rail end of the pfet stack and
+       an nfet gated by CKQ that clears the inner node of that stack
+
+The true half has RS = RST and RSB = VGND, the false half RS = VGND and
+RSB = RST, so each half carries a dummy copy of the other half's reset device
+with its gate held off.
+
+3.3 Departures from the plan
+----------------------------
+
+The plan allows another circuit that keeps its rules. The departures of
+gums_wddlff_1 and the reason for each are listed below.
+
+.. list-table:: Departures
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Reason
+   * - Master: one pfet pass gate, no latch
+     - The master only has to rise in evaluation, because the clear stack
+       returns it to 0 in every precharge. A pfet passes a full 1, and m_r is
+       held by the clear stack for the rest of the precharge. It stores a 1
+       without a static keeper only during P0, a fixed interval of the chain,
+       and the keeper pfet holds it while the load gate switches in P1. In a
+       schematic run at ss without the keeper, that coupling pulled m_r down
+       to 82 % of VDD.
+   * - Slave: set-reset pair, no open window
+     - P0B clears the slave and x_r loads it, so the slave needs no gate
+       that opens on CK and closes on CKD2. It closes when x_r falls as the
+       master is cleared from CKD3. P1 therefore runs from CKD1 to CKD3.
+   * - Output spacer from CKQ
+     - With CK, a register driven from another one saw its data fall while
+       its pass gate was closing, and the captured 1 drooped. CKQ is two
+       inverters later, so the pass gate is closed before the preceding
+       register's output falls.
+   * - Reset of the false rail on sb_f
+     - An hvt pfet on s_f of any width that the row allows cannot overpower
+       the nfet that holds s_f low. The nfet stack on sb_f wins, and its CKD1
+       device makes it act only once CKQ holds Q_N at 0. In a schematic run
+       at ss without it, Q_N rose to 1.08 V when RESET_B fell during an
+       evaluation that showed (1,0).
+   * - Reset device gated by CKD1 in both halves
+     - The dummy stack of the true half keeps the halves identical.
 
 
-4. Reset
+4. Rules of the Schematic Prototype
+===================================
+
+The three findings of the prototype (Design Review Record, Findings of the
+Schematic Prototype) are kept as follows.
+
+- P1: the CKD1 term of x_r is the gate of a device driven by CKD1 itself, and
+  P0 ends at CKD1B, before CKD1 rises, so the discharge is over before the
+  load starts.
+- P2: P1 runs from CKD1 to CKD3, eight inverters, and the rail that loads
+  reaches 90 % of VDD long before CKD3 rises.
+- P3: the clocked device of every stack sits at the rail end (clear stack,
+  load gate, slave NAND, reset stack, output pfet stack), and the inner node
+  of the output pfet stack, which kept its level while a bit repeated, is
+  cleared by an nfet gated by CKQ.
+
+scripts/wddlff_schematic.tcl checks these rules on the schematic written from
+the device table, with 0.5 fF from every internal node to VGND in place of
+the wiring. It runs a first gums_wddlff_1 fed with the order-4 de Bruijn
+sequence after four settling bits, whose outputs drive a second one with its
+own supply, over 16 cycles of 10 ns. The figures below are those that
+`tclsh scripts/wddlff_schematic.tcl -corner ss` and `-corner tt` printed for
+the device table of this release.
+
+.. list-table:: Schematic back-to-back run
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ss_100C_1v60
+     - tt_025C_1v80
+   * - Function errors in 23 evaluations and 23 precharges
+     - 0
+     - 0
+   * - Supply charge per cycle
+     - 121.30 fC
+     - 136.99 fC
+   * - Charge spread, (max - min) / max
+     - 0.003 %
+     - 0.004 %
+   * - P1: CKD1 rising to x_r rising, least
+     - 249.8 ps
+     - 139.6 ps
+   * - P0B rising to x_r rising, least
+     - 227.2 ps
+     - 127.1 ps
+   * - P2: loading slave rail at CKD3 rising, least
+     - 98.9 %
+     - 98.4 %
+   * - Highest rail at a spacer interval
+     - 0.06 %
+     - 0.05 %
+
+These are schematic figures. The spread, discharge and skew rows of the
+specification are measured on the extracted netlist, and they stay open in
+signoff/pending until the cell is drawn.
+
+
+5. Reset
 ========
 
-RESET_B low stores the valid pair (0,1) in master and slave, so the true rails
-hold 0 and the false rails hold 1. Each half carries dummy devices matching the
-reset devices of the opposite half, so that the two halves stay identical. The
-outputs still show the spacer while CLK is high. A register with feedback (a
-toggle with D = Q_N and D_N = Q) therefore leaves the spacer after reset. This
-replaces the clear of both rails given in Architecture and Specification,
-Section 4.3 (Dual-rail register), and the Liberty and Verilog models follow it.
-
-Note that with RESET_B low and CLK high, the device that holds the false
-master rail at 1 and the nfet that clears the master in P2 act on the same
-node. The reset must win, for example by gating the clear with RESET_B, and
-the circuit that does so is chosen when the cell is drawn.
-
-The outputs during reset are listed below.
+While RESET_B is low the outputs show the spacer in both clock phases, the
+master is cleared, and the slave holds (0,1), so the first evaluation after
+release presents a valid 0. The outputs during reset are listed below.
 
 .. list-table:: Outputs with RESET_B low
    :header-rows: 1
@@ -156,11 +279,19 @@ The outputs during reset are listed below.
      - spacer
    * - 0
      - 0
-     - 1
-     - valid pair (0,1)
+     - 0
+     - spacer
+
+A release while CLK is high changes nothing until CLK falls. A release during
+evaluation ends a precharge that RESET_B started, and the first evaluation
+shows (0,1). A release a few hundred picoseconds before CLK rises lets CK fall
+for long enough for P0 to clear the slave but not for the master to take the
+data, and a register with feedback then stores the spacer. The Liberty
+recovery check of RESET_B against the rising edge of CLK covers this, and
+tests/wddlff.test keeps such a release as a listed miss until then.
 
 
-5. Timing Checks
+6. Timing Checks
 ================
 
 Two checks go beyond those of a single-rail flop.
@@ -175,55 +306,27 @@ found on correct capture alone can leave CK and CKD3 never high together, so
 the master is not cleared and the memory effect returns.
 
 
-6. Benches and Limits
+7. Benches and Limits
 =====================
 
-The benches run on the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The
-charge and discharge benches drive D and D_N from a first gums_wddlff of the
-same drive, so that the input leaves the spacer as early as it does in a
-pipeline, and apply the order-4 binary de Bruijn sequence 0000100110101111
-after four settling cycles. The discharge bench runs once, with CLK high for
-exactly the published minimum width.
+The limits are those of the specification (Architecture and Specification,
+Section 7). The benches of the dual-rail register are listed below.
 
-The discharge residual (residual_pct) is the worst of two readings, as a share
-of VDD:
-
-* the higher rail of each internal node pair during that pair's spacer
-  interval, over every precharge half-cycle,
-* the shortfall below VDD of the m_r and s_r rails that carry the 1, at the
-  instant the slave closes.
-
-The second reading catches a slave that closes on a partly charged rail, which
-still regenerates to 1 and would otherwise pass with no margin.
-
-The limits are listed below. Each holds at both corners, and the spread and
-discharge limits also at 1.60 V and 1.95 V and at -40 C and 100 C.
-
-.. list-table:: Limits
+.. list-table:: Benches
    :header-rows: 1
-   :widths: 30 50 20
+   :widths: 30 70
 
-   * - Figure
-     - Definition
-     - Limit
-   * - clock-to-Q imbalance
-     - abs(tcq_rise - tcq_fall) / mean(tcq_rise, tcq_fall)
-     - 5 %
-   * - output capacitance match
-     - abs(C_Q - C_Q_N) / mean(C_Q, C_Q_N), extracted wiring
-     - 1 %
-   * - evaluation skew
-     - CLK fall to Q rise against CLK fall to Q_N rise, equal loads
-     - 2 ps
-   * - precharge skew
-     - CLK rise to Q fall against CLK rise to Q_N fall
-     - 2 ps
-   * - charge spread
-     - (max - min) / max of the supply charge per cycle over the 16 cycles
-     - 2 %
-   * - discharge residual
-     - residual_pct as defined above
-     - 10 %
+   * - Bench
+     - Figures
+   * - benches/rails.tcl
+     - cap_mismatch_pct from the extracted capacitance of Q and Q_N, and
+       skew_eval_ps and skew_pre_ps with 5 fF on each output
+   * - scripts/wddlff_schematic.tcl
+     - the rules of Section 4 on the schematic
+   * - charge bench
+     - spread and discharge over the 16-cycle run (not built yet)
 
-The charge spread is also compared with that of the kit register carrying the
-same bits. The goal is a ratio of 0.25 or less, and the ratio must be below 1.
+The discharge residual is the worse of two readings, as a share of VDD: the
+higher rail of each internal node pair during that pair's spacer interval,
+over every precharge half-cycle, and the shortfall below VDD of the m_r and
+s_r rails that carry the 1 at the instant the slave closes (CKD3 rising).

@@ -17,8 +17,9 @@ namespace eval gums {
 
 proc gums::ports {cell} {
     switch -glob -- $cell {
-        gums_dffr_* { return {CLK D RESET_B VGND VNB VPB VPWR Q} }
-        default     { error "gums: no port list for cell '$cell'" }
+        gums_dffr_*   { return {CLK D RESET_B VGND VNB VPB VPWR Q} }
+        gums_wddlff_* { return {CLK D D_N RESET_B VGND VNB VPB VPWR Q Q_N} }
+        default       { error "gums: no port list for cell '$cell'" }
     }
 }
 
@@ -81,12 +82,116 @@ proc gums::dffr_table {} {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Dual-rail register
+# ----------------------------------------------------------------------------
+
+# Clock column: RST, the NOR2 that keeps CK and CKB complementary while
+# RESET_B is low, the delay chain CK -> CKD1 -> CKD2 -> CKD3, and P0B, low
+# from CK rising to CKD1B falling.
+proc gums::wddlff_clock_table {} {
+    return {
+        MN_rst   n  RST    RESET_B  VGND   clk_n
+        MP_rst   p  RST    RESET_B  VPWR   clk_p
+
+        MN_ckbc  n  CKB    CLK      VGND   nor_n
+        MN_ckbr  n  CKB    RST      VGND   nor_n
+        MP_ckbr  p  ckr    RST      VPWR   nor_p
+        MP_ckbc  p  CKB    CLK      ckr    nor_p
+
+        MN_ck    n  CK     CKB      VGND   ck_n
+        MP_ck    p  CK     CKB      VPWR   ck_p
+
+        MN_c1    n  ckc1   CK       VGND   ckc_n
+        MP_c1    p  ckc1   CK       VPWR   ckc_p
+        MN_c2    n  CKQ    ckc1     VGND   ckq_n
+        MP_c2    p  CKQ    ckc1     VPWR   ckq_p
+        MN_d1b   n  CKD1B  CKQ      VGND   clk_n
+        MP_d1b   p  CKD1B  CKQ      VPWR   clk_p
+        MN_d1    n  CKD1   CKD1B    VGND   clk_n
+        MP_d1    p  CKD1   CKD1B    VPWR   clk_p
+        MN_d2b   n  CKD2B  CKD1     VGND   clk_n
+        MP_d2b   p  CKD2B  CKD1     VPWR   clk_p
+        MN_d2    n  CKD2   CKD2B    VGND   clk_n
+        MP_d2    p  CKD2   CKD2B    VPWR   clk_p
+        MN_e1    n  cke1   CKD2     VGND   clk_n
+        MP_e1    p  cke1   CKD2     VPWR   clk_p
+        MN_e2    n  cke2   cke1     VGND   clk_n
+        MP_e2    p  cke2   cke1     VPWR   clk_p
+        MN_e3    n  cke3   cke2     VGND   clk_n
+        MP_e3    p  cke3   cke2     VPWR   clk_p
+        MN_e4    n  cke4   cke3     VGND   clk_n
+        MP_e4    p  cke4   cke3     VPWR   clk_p
+        MN_d3b   n  CKD3B  cke4     VGND   clk_n
+        MP_d3b   p  CKD3B  cke4     VPWR   clk_p
+        MN_d3    n  CKD3   CKD3B    VGND   clk_n
+        MP_d3    p  CKD3   CKD3B    VPWR   clk_p
+
+        MN_p0a   n  P0B    CK       p0     p0_n
+        MN_p0b   n  p0     CKD1B    VGND   p0_n
+        MP_p0a   p  P0B    CK       VPWR   p0_p
+        MP_p0b   p  P0B    CKD1B    VPWR   p0_p
+    }
+}
+
+# One rail. @ is the rail letter (t or f), DATA and OUT its pins, and
+# RS and RSB the gates of the reset nfets on s_@ and sb_@: RST on the
+# device that stores the rail's reset value, VGND on its dummy.
+proc gums::wddlff_half_table {} {
+    return {
+        MP_tg_@   p  m_@    CK     DATA   tg_p
+        MN_clr_@  n  m_@    CKD3   c_@    clr_n
+        MN_clk_@  n  c_@    CK     VGND   clr_n
+        MP_mk_@   p  m_@    xb_@   VPWR   keep_p
+
+        MN_x1_@   n  xb_@   m_@    a_@    nand_n
+        MN_x2_@   n  a_@    CKD1   b_@    nand_n
+        MN_x3_@   n  b_@    CK     VGND   nand_n
+        MP_x1_@   p  xb_@   m_@    VPWR   nand_p
+        MP_x2_@   p  xb_@   CKD1   VPWR   nand_p
+        MP_x3_@   p  xb_@   CK     VPWR   nand_p
+        MN_x_@    n  x_@    xb_@   VGND   x_n
+        MP_x_@    p  x_@    xb_@   VPWR   x_p
+
+        MN_ld_@   n  sb_@   x_@    VGND   load_n
+        MN_sb_@   n  sb_@   s_@    k_@    keep_n
+        MN_sp_@   n  k_@    P0B    VGND   keep_n
+        MP_sb_@   p  sb_@   s_@    VPWR   keep_p
+        MP_sp_@   p  sb_@   P0B    VPWR   pre_p
+        MN_s_@    n  s_@    sb_@   VGND   inv_n
+        MP_s_@    p  s_@    sb_@   VPWR   inv_p
+        MN_rs_@   n  s_@    RS     VGND   rst_n
+        MN_rsb_@  n  sb_@   RSB    r_@    rst_n
+        MN_rsd_@  n  r_@    CKD1   VGND   rst_n
+
+        MN_q1_@   n  OUT    sb_@   VGND   out_n
+        MN_q2_@   n  OUT    CKQ    VGND   out_n
+        MP_q2_@   p  o_@    CKQ    VPWR   out_p
+        MP_q1_@   p  OUT    sb_@   o_@    out_p
+        MN_or_@   n  o_@    CKQ    VGND   or_n
+    }
+}
+
+proc gums::wddlff_table {} {
+    set table [gums::wddlff_clock_table]
+    foreach rail {t f} data {D D_N} out {Q Q_N} rs {RST VGND} rsb {VGND RST} {
+        set map [list @ $rail DATA $data OUT $out RSB $rsb RS $rs]
+        foreach {name type drain gate source key} [gums::wddlff_half_table] {
+            lappend table {*}[lmap field [list $name $type $drain $gate $source] {
+                string map $map $field
+            }] $key
+        }
+    }
+    return $table
+}
+
 # The table of a cell with its widths filled in: a list of dicts.
 proc gums::netlist {cell} {
     variable gate_length
     switch -glob -- $cell {
-        gums_dffr_* { set table [gums::dffr_table] }
-        default     { error "gums: no device table for cell '$cell'" }
+        gums_dffr_*   { set table [gums::dffr_table] }
+        gums_wddlff_* { set table [gums::wddlff_table] }
+        default       { error "gums: no device table for cell '$cell'" }
     }
     set widths [gums::widths $cell]
     set devices {}

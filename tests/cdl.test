@@ -130,7 +130,7 @@ proc lvs_verdict {report} {
 # of their own. netgen goes on past a failed line of its setup file, and
 # a comparison without the kit setup would ignore every width, so such a
 # run is refused.
-proc run_lvs {name expected actual {setup ""}} {
+proc run_lvs {name expected actual {setup ""} {cell gums_dffr_1}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -140,7 +140,7 @@ proc run_lvs {name expected actual {setup ""}} {
     set first  [write_text [file join $folder expected.cdl] $expected]
     set second [write_text [file join $folder actual.cdl] $actual]
     set report [file join $folder lvs.out]
-    set output [exec netgen -batch lvs "$first gums_dffr_1" "$second gums_dffr_1" \
+    set output [exec netgen -batch lvs "$first $cell" "$second $cell" \
                     $setup $report 2>@1]
     if {![string match "*Reading setup file*" $output]
         || [string match "*errors reading the setup file*" $output]} {
@@ -155,10 +155,17 @@ proc check_dffr_1 {name actual} {
     return [run_lvs $name $expected $actual]
 }
 
-# The devices of gums_dffr_1 with fields set as given in {name key value}
+# The reference of gums_wddlff_1 under its sizing table, against a CDL text
+proc check_wddlff_1 {name actual} {
+    set text [read_text [file join $::cases gums_wddlff_1.reference.cdl]]
+    set expected [filled_reference $text [gums::widths gums_wddlff_1]]
+    return [run_lvs $name $expected $actual "" gums_wddlff_1]
+}
+
+# The devices of a cell with fields set as given in {name key value}
 # triples
-proc altered_devices {changes} {
-    set devices [gums::netlist gums_dffr_1]
+proc altered_devices {changes {cell gums_dffr_1}} {
+    set devices [gums::netlist $cell]
     foreach {name key value} $changes {
         set found 0
         set index 0
@@ -544,6 +551,39 @@ test cdl-4.11 {PDK_ROOT not set} -setup {
 } -cleanup {
     set env(PDK_ROOT) $saved_root
 } -returnCodes error -result {PDK_ROOT is not set}
+
+# ----------------------------------------------------------------------------
+# Netlist of gums_wddlff_1
+# ----------------------------------------------------------------------------
+
+test cdl-5.1 {dual-rail register matches its reference netlist} -body {
+    check_wddlff_1 wddlff [gums::cdl_text gums_wddlff_1]
+} -result match
+
+test cdl-5.2 {reset device of the true rail moved to its dummy's node} -body {
+    check_wddlff_1 wddlff_reset [gums::cdl_devices_text gums_wddlff_1 \
+        [altered_devices {MN_rs_t g VGND MN_rsb_t g RST} gums_wddlff_1]]
+} -match glob -result {no match*}
+
+test cdl-5.3 {slave load gate without its CK term} -body {
+    check_wddlff_1 wddlff_gate [gums::cdl_devices_text gums_wddlff_1 \
+        [altered_devices {MN_x3_f g CKD1 MP_x3_f g CKD1} gums_wddlff_1]]
+} -match glob -result {no match*}
+
+test cdl-5.4 {pass gate drawn 0.43 um against the reference 0.42 um} -setup {
+    set saved $gums::sizing
+    dict set gums::sizing gums_wddlff_1 tg_p 0.43
+} -body {
+    set text [gums::cdl_text gums_wddlff_1]
+    set gums::sizing $saved
+    check_wddlff_1 wddlff_width $text
+} -cleanup {
+    set gums::sizing $saved
+} -result {property errors}
+
+test cdl-5.5 {ports in the kit's order} -body {
+    lindex [split [gums::cdl_text gums_wddlff_1] \n] 1
+} -result {.SUBCKT gums_wddlff_1 CLK D D_N RESET_B VGND VNB VPB VPWR Q Q_N}
 
 file delete -force $scratch
 tcltest::cleanupTests

@@ -1,0 +1,521 @@
+# ----------------------------------------------------------------------------
+# rails.tcl    Output rail balance bench of the dual-rail register
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] gums spice.tcl]
+
+namespace eval rails {
+    # Reference point
+    variable slew_ps      50.0
+    variable period_ns    10.0
+    variable release_ns   2.0
+    variable stop_ns      31.0
+    variable step_ps      2.0
+    variable load_ff      5.0
+
+    # Node read for each output; the instance line connects Q to q_TAG and
+    # Q_N to q_n_TAG on its own
+    variable probes {Q q Q_N q_n}
+
+    # Node of each input and supply port
+    variable port_nodes {
+        CLK     clk
+        D       d
+        D_N     dn
+        RESET_B rb
+        VGND    0
+        VNB     0
+        VPWR    vdd
+        VPB     vdd
+    }
+
+    # CLK is high from 0 and falls at 5, 15 and 25 ns. Each rail carries a
+    # valid 1 in the low phase that starts at the listed time.
+    variable data {
+        D   {5 25}
+        D_N {15}
+    }
+
+    # Timed edges: figure, CLK edge in ns, CLK direction, output, direction
+    variable edges {
+        q_rise   15 fall Q   rise
+        q_fall   20 rise Q   fall
+        q_n_rise 25 fall Q_N rise
+        q_n_fall 30 rise Q_N fall
+    }
+
+    # Levels of Q and Q_N: name, time in ns, Q, Q_N
+    variable states {
+        reset    7.5   0 1
+        spacer1  12.5  0 0
+        eval_q   17.5  1 0
+        spacer2  22.5  0 0
+        eval_q_n 27.5  0 1
+        end      31.0  0 0
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Node that the measurements read for output PORT of the DUT tagged TAG.
+proc rails::probe {tag port} {
+    variable probes
+    return [dict get $probes $port]_$tag
+}
+
+# Piecewise-linear source that rises in the low phases starting at STARTS
+# and falls back to the spacer in the following high phase.
+proc rails::data_source {name node starts vdd ramp} {
+    variable period_ns
+    set points [list 0 0]
+    foreach start [lsort -real $starts] {
+        set rise [expr {($start + $period_ns / 4.0) * 1e-9}]
+        set fall [expr {($start + $period_ns * 0.75) * 1e-9}]
+        lappend points $rise 0 [expr {$rise + $ramp}] $vdd \
+            $fall $vdd [expr {$fall + $ramp}] 0
+    }
+    return [format "%-5s %-3s 0 pwl(%s)" $name $node \
+                [join [lmap point $points {format %.9g $point}]]]
+}
+
+# MODELS is the deck text that loads the models, temperature and options.
+# Each DUT is a dict: tag, cell, netlist, load_q_ff, load_q_n_ff.
+proc rails::deck {title models vdd duts} {
+    variable slew_ps
+    variable period_ns
+    variable release_ns
+    variable stop_ns
+    variable step_ps
+    variable port_nodes
+    variable data
+    variable edges
+    variable states
+
+    # A straight ramp of 50 ps from 20 to 80 % runs 0 to 100 % in 83.33 ps.
+    set ramp [expr {$slew_ps / 0.6 * 1e-12}]
+    set period [expr {$period_ns * 1e-9}]
+    set first [expr {$period / 2.0 - $ramp / 2.0}]
+    set low [expr {$period / 2.0 - $ramp}]
+    set release [expr {$release_ns * 1e-9}]
+    set half [expr {$vdd / 2.0}]
+
+    # Sources
+    set lines [list "* $title" $models {}]
+    lappend lines [format "Vdd   vdd 0 %g" $vdd]
+    lappend lines [format "Vclk  clk 0 pulse(%g 0 %.9g %.9g %.9g %.9g %.9g)" \
+                       $vdd $first $ramp $ramp $low $period]
+    lappend lines [format "Vrb   rb  0 pwl(0 0 %.9g 0 %.9g %g)" \
+                       $release [expr {$release + $ramp}] $vdd]
+    foreach {port starts} $data {
+        set node [dict get $port_nodes $port]
+        lappend lines [rails::data_source V$node $node $starts $vdd $ramp]
+    }
+    lappend lines {}
+
+    # Registers and loads
+    foreach dut $duts {
+        dict with dut {
+            lappend lines ".include $netlist"
+            lappend lines [measure::instance $tag $cell $netlist $port_nodes {Q Q_N}]
+            lappend lines [format "Cq_$tag  q_$tag   0 %gf" $load_q_ff]
+            lappend lines [format "Cqn_$tag q_n_$tag 0 %gf" $load_q_n_ff]
+        }
+    }
+
+    # Measurements
+    lappend lines {} .control "set num_threads=1" \
+        [format "tran %gp %gn" $step_ps $stop_ns]
+    foreach dut $duts {
+        set tag [dict get $dut tag]
+        foreach {figure at clock port direction} $edges {
+            set window [expr {$at - 1.0}]
+            lappend lines [format \
+                "meas tran %s_%s trig v(clk) val=%g td=%gn %s=1 targ v(%s) val=%g td=%gn %s=1" \
+                $tag $figure $half $window $clock [rails::probe $tag $port] \
+                $half $window $direction]
+        }
+        foreach {state at q q_n} $states {
+            foreach port {Q Q_N} {
+                lappend lines [format "meas tran %s_%s_%s find v(%s) at=%gn" \
+                                   $tag [string tolower $port] $state \
+                                   [rails::probe $tag $port] $at]
+            }
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+# Levels of Q and Q_N at each state of every DUT, from the log of a deck
+# run. A wrong level fails, so that the edge timed as a Q rise is one after
+# which Q, and not Q_N, stands high.
+proc rails::check_levels {text vdd duts} {
+    variable states
+    foreach dut $duts {
+        set tag [dict get $dut tag]
+        set names {}
+        foreach {state at q q_n} $states {
+            lappend names ${tag}_q_$state ${tag}_q_n_$state
+        }
+        set values [measure::values $text $names]
+        foreach {state at q q_n} $states {
+            foreach port {Q Q_N} expected [list $q $q_n] {
+                set name ${tag}_[string tolower $port]_$state
+                if {[measure::level $name [dict get $values $name] $vdd] != $expected} {
+                    error "$name: $port is [expr {1 - $expected}] at $at ns\
+                           where the bench expects $expected"
+                }
+            }
+        }
+    }
+}
+
+# The four delays of every DUT in ps, from the log of a deck run, once the
+# levels are right.
+proc rails::read_log {text vdd duts} {
+    variable period_ns
+    variable edges
+    rails::check_levels $text $vdd $duts
+    set result [dict create]
+    foreach dut $duts {
+        set tag [dict get $dut tag]
+        set names {}
+        foreach {figure at clock port direction} $edges {
+            lappend names ${tag}_$figure
+        }
+        set values [measure::values $text $names]
+        foreach {figure at clock port direction} $edges {
+            set delay [expr {[dict get $values ${tag}_$figure] * 1e12}]
+            if {$delay <= 0 || $delay >= $period_ns * 500.0} {
+                error "${tag}_$figure = $delay ps is outside the half period after CLK"
+            }
+            dict set result $tag ${figure}_ps $delay
+        }
+    }
+    return $result
+}
+
+# Skews in ps from the delays of one DUT; the signed ones are positive when
+# Q is the later rail.
+proc rails::skews {delays} {
+    set result [dict create]
+    foreach {phase edge} {eval rise pre fall} {
+        set q   [dict get $delays q_${edge}_ps]
+        set q_n [dict get $delays q_n_${edge}_ps]
+        foreach value [list $q $q_n] {
+            if {![measure::finite $value] || $value <= 0} {
+                error "skew_$phase: delay '$value' is not a positive number"
+            }
+        }
+        dict set result skew_${phase}_ps [expr {abs($q - $q_n)}]
+        dict set result skew_${phase}_signed_ps [expr {$q - $q_n}]
+    }
+    return $result
+}
+
+# Writes the deck into FOLDER, runs it, and returns the delays of every DUT.
+proc rails::measure {folder title models vdd duts} {
+    file mkdir $folder
+    set deck [file join $folder rails.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [rails::deck $title $models $vdd $duts]
+    close $handle
+
+    # A rail read in place of the other usually leaves a timed edge that
+    # never comes, and ngspice's failed measurement voids the run. The levels
+    # are read from the log all the same, to name the rail.
+    if {[catch {measure::run_ngspice $deck $folder} text]} {
+        set log [file join $folder rails.log]
+        if {[file readable $log]
+            && [catch {rails::check_levels [read [set handle [open $log r]]][close $handle] $vdd $duts} level]
+            && [string match "*where the bench expects*" $level]} {
+            error "$level; $text"
+        }
+        error $text
+    }
+    return [rails::read_log $text $vdd $duts]
+}
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance
+# ----------------------------------------------------------------------------
+
+# Value of a SPICE number with an optional scale factor and unit (0.86f,
+# 8.6e-16, 1.2fF), in farads.
+proc rails::farads {word} {
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} \
+              $word -> number suffix]} {
+        error "capacitance '$word' is not a number"
+    }
+    set suffix [string tolower $suffix]
+    set scale 1.0
+    if {[string match meg* $suffix]} {
+        set scale 1e6
+        set suffix [string range $suffix 3 end]
+    } elseif {$suffix ne "" && [string first [string index $suffix 0] tgkmunpfa] >= 0} {
+        set scale [dict get {t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} \
+                       [string index $suffix 0]]
+        set suffix [string range $suffix 1 end]
+    }
+    if {$suffix ni {"" f}} {
+        error "capacitance '$word' has an unknown unit"
+    }
+    return [expr {$number * $scale}]
+}
+
+# Sum in farads of every capacitor of CELL in NETLIST that touches each net
+# of NETS, as a dict. Nets are matched without case, as ngspice does. A net
+# with no capacitor fails, and so does a resistive extraction, whose pieces
+# NET__* this sum would leave out.
+proc rails::wiring_caps {netlist cell nets} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set ports [gums::subckt_ports $netlist $cell]
+    set wanted [dict create]
+    foreach net $nets {
+        if {[string toupper $net] ni [lmap port $ports {string toupper $port}]} {
+            error "$cell in $netlist has no port $net"
+        }
+        dict set wanted [string toupper $net] $net
+    }
+
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+
+    # Continuation lines joined, each logical line with its first number
+    set logical {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $logical] > 0} {
+            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
+        } else {
+            lappend logical [list $number $line]
+        }
+    }
+
+    set sums [dict create]
+    set inside 0
+    foreach entry $logical {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $cell]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match c* $first]} {
+            continue
+        }
+
+        # Cname net net value, and only a comment after it
+        set comment [lsearch -regexp $words {^[*$;]}]
+        if {$comment >= 0} {
+            set words [lrange $words 0 $comment-1]
+        }
+        if {[llength $words] != 4} {
+            error "[file tail $netlist] line $number: capacitor '[string trim $line]'\
+                   is not 'Cname net net value'"
+        }
+        lassign $words name net1 net2 value
+        if {[catch {rails::farads $value} farads]} {
+            error "[file tail $netlist] line $number: $farads"
+        }
+        if {$farads < 0} {
+            error "[file tail $netlist] line $number: capacitor $name is negative"
+        }
+        foreach net [lsort -unique [list [string toupper $net1] [string toupper $net2]]] {
+            foreach key [dict keys $wanted] {
+                if {[string match ${key}__* $net]} {
+                    error "$net of [file tail $netlist] is a piece of $key; the bench\
+                           reads a capacitance-only extraction"
+                }
+            }
+            if {[dict exists $wanted $net]} {
+                if {![dict exists $sums $net]} {
+                    dict set sums $net 0.0
+                }
+                dict set sums $net [expr {[dict get $sums $net] + $farads}]
+            }
+        }
+    }
+
+    set result [dict create]
+    dict for {key net} $wanted {
+        if {![dict exists $sums $key] || [dict get $sums $key] <= 0} {
+            error "$net has no wiring capacitance in [file tail $netlist]"
+        }
+        dict set result $net [dict get $sums $key]
+    }
+    return $result
+}
+
+# abs(C_Q - C_Q_N) / mean(C_Q, C_Q_N), in percent.
+proc rails::cap_mismatch_pct {c_q c_q_n} {
+    foreach value [list $c_q $c_q_n] {
+        if {![measure::finite $value] || $value <= 0} {
+            error "capacitance mismatch of '$c_q' and '$c_q_n': a value is not positive"
+        }
+    }
+    return [expr {abs($c_q - $c_q_n) / (($c_q + $c_q_n) / 2.0) * 100.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Hand calculation of a met1 wire
+# ----------------------------------------------------------------------------
+
+# Area and perimeter coefficients of metal1 over the substrate in aF/um^2
+# and aF/um, from the nominal variant () of the extract style of a Magic
+# tech file. The file must state "units microns"; without it Magic reads the
+# same numbers per lambda.
+proc rails::met1_coefficients {tech} {
+    if {![file isfile $tech]} {
+        error "no tech file $tech"
+    }
+    set handle [open $tech r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set section ""
+    set styles 0
+    set variants {*}
+    set microns 0
+    set found [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub {#.*$} $line ""]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$section eq ""} {
+            if {[llength $words] == 1 && [lindex $words 0] ne "end"} {
+                set section [lindex $words 0]
+            }
+            continue
+        }
+        if {$words eq "end"} {
+            set section ""
+            continue
+        }
+        if {$section ne "extract"} {
+            continue
+        }
+
+        # Only the first style, which Magic takes by default
+        switch -- [lindex $words 0] {
+            style {
+                incr styles
+                set variants {*}
+                continue
+            }
+            variants {
+                set variants [split [join [lrange $words 1 end] ""] ,]
+                continue
+            }
+        }
+        if {$styles != 1 || ("()" ni $variants && "*" ni $variants)} {
+            continue
+        }
+        if {$words eq {units microns}} {
+            set microns 1
+        }
+        if {[llength $words] == 4 && [lrange $words 1 2] eq {allm1 metal1}} {
+            switch -- [lindex $words 0] {
+                defaultareacap   { set key area_af_um2 }
+                defaultperimeter { set key perimeter_af_um }
+                default          { continue }
+            }
+            if {[dict exists $found $key]} {
+                error "[file tail $tech] gives metal1 [lindex $words 0] twice"
+            }
+            if {![measure::finite [lindex $words 3]] || [lindex $words 3] <= 0} {
+                error "[file tail $tech]: metal1 [lindex $words 0] '[lindex $words 3]' is not a positive number"
+            }
+            dict set found $key [expr {double([lindex $words 3])}]
+        }
+    }
+    if {$styles == 0} {
+        error "[file tail $tech] has no extract style"
+    }
+    if {!$microns} {
+        error "[file tail $tech] does not give its extract values in microns"
+    }
+    foreach key {area_af_um2 perimeter_af_um} {
+        if {![dict exists $found $key]} {
+            error "[file tail $tech] gives no metal1 [dict get {area_af_um2 defaultareacap perimeter_af_um defaultperimeter} $key]"
+        }
+    }
+    return $found
+}
+
+# Capacitance to the substrate of a lone met1 rectangle, in fF.
+proc rails::met1_cap_ff {width_um length_um tech} {
+    foreach value [list $width_um $length_um] {
+        if {![measure::finite $value] || $value <= 0} {
+            error "met1 wire of '$width_um' by '$length_um' um: a side is not positive"
+        }
+    }
+    set coefficients [rails::met1_coefficients $tech]
+    set area [expr {$width_um * $length_um}]
+    set perimeter [expr {2.0 * ($width_um + $length_um)}]
+    return [expr {([dict get $coefficients area_af_um2] * $area
+                   + [dict get $coefficients perimeter_af_um] * $perimeter) * 1e-3}]
+}
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+# tclsh benches/rails.tcl CELL, started by signoff in the project root.
+proc rails::main {arguments} {
+    variable load_ff
+
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh benches/rails.tcl CELL"
+    }
+    set cell [lindex $arguments 0]
+    set run [measure::signoff_env]
+    set netlist [dict get $run netlist]
+
+    # Timing
+    set duts [list [dict create tag dut cell $cell netlist $netlist \
+                        load_q_ff $load_ff load_q_n_ff $load_ff]]
+    set models ".include [dict get $run header]"
+    set title "rails bench, $cell, [dict get $run corner]"
+    set delays [dict get [rails::measure [dict get $run dir] $title $models [dict get $run vdd] $duts] dut]
+    foreach name {q_rise_ps q_n_rise_ps q_fall_ps q_n_fall_ps} {
+        puts [measure::figure $name [dict get $delays $name]]
+    }
+    dict for {name value} [rails::skews $delays] {
+        puts [measure::figure $name $value]
+    }
+
+    # Wiring capacitance. The skews stand printed above when the netlist
+    # holds no capacitors, as a schematic does, but the bench still fails.
+    set caps [rails::wiring_caps $netlist $cell {Q Q_N}]
+    set c_q [dict get $caps Q]
+    set c_q_n [dict get $caps Q_N]
+    puts [measure::figure c_q_ff [expr {$c_q * 1e15}] 4]
+    puts [measure::figure c_q_n_ff [expr {$c_q_n * 1e15}] 4]
+    puts [measure::figure cap_mismatch_pct [rails::cap_mismatch_pct $c_q $c_q_n] 4]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {rails::main $argv} message]} {
+        puts stderr "rails: $message"
+        exit 1
+    }
+    exit 0
+}

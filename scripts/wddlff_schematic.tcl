@@ -1,0 +1,673 @@
+# ----------------------------------------------------------------------------
+# wddlff_schematic.tcl    Back-to-back schematic run of gums_wddlff_1
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {sizing netlist devices cdl} {
+    source [file join $root gums $part.tcl]
+}
+source [file join $root benches measure.tcl]
+
+namespace eval schematic {
+    variable cell         gums_wddlff_1
+
+    # Corners
+    variable corners {
+        ss {process ss vdd 1.60 temp 100}
+        tt {process tt vdd 1.80 temp 25}
+    }
+
+    # Stimulus
+    variable period_ns    10.0
+    variable slew_ps      50.0
+    variable release_ns   2.2
+    variable data_rise_ns 0.5
+    variable data_fall_ns 0.3
+    variable settle_bits  {0 1 0 1}
+    variable sequence     {0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1}
+    variable trail_bits   {0}
+    variable load_ff      5
+    variable node_ff      0.5
+    variable step_ps      5
+
+    # Sample phases after CLK rises (50 %)
+    variable precharge_ns  {1.0 4.5}
+    variable evaluation_ns {7.0 9.9}
+    variable pair_ns       {0.01 0.3 0.6 1.0 2.0 5.2 5.6 7.0 9.9}
+
+    # Rules: rule, figure, bound, limit
+    variable rules {
+        P1        p1_gap_min_ps        min  0
+        P2        p2_slave_min_pct     min 90
+        P2        p2_master_min_pct    min 90
+        P3        charge_spread_pct    max  2
+        discharge residual_master_pct  max 10
+        discharge residual_slave_pct   max 10
+    }
+
+    # Probed nodes of the measured register
+    variable clock_nodes {ck ckd1 ckd3 p0b}
+}
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+# Nets of the device table that are not ports, in table order.
+proc schematic::internal_nodes {cell} {
+    set ports [gums::ports $cell]
+    set nodes {}
+    foreach device [gums::netlist $cell] {
+        foreach key {d g s} {
+            set net [dict get $device $key]
+            if {$net ni $ports && $net ni $nodes} {
+                lappend nodes $net
+            }
+        }
+    }
+    return $nodes
+}
+
+# Stems X of the internal pairs X_t and X_f.
+proc schematic::pairs {cell} {
+    set nodes [schematic::internal_nodes $cell]
+    set stems {}
+    foreach node $nodes {
+        if {[regexp {^(.+)_t$} $node -> stem] && "${stem}_f" in $nodes} {
+            lappend stems $stem
+        }
+    }
+    return $stems
+}
+
+# The CDL subcircuit with a capacitor from each node in NODES to VGND.
+proc schematic::stand_in {text cell nodes farads} {
+    set lines [split $text \n]
+    set ends [lsearch -all -regexp $lines "(?i)^\\.ends\\M"]
+    if {[llength $ends] != 1
+        || [llength [lsearch -all -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]] != 1} {
+        error "the CDL of $cell is not one subcircuit"
+    }
+    set caps [lmap node $nodes {format "Cw_%s %s VGND %g" $node $node $farads}]
+    set end [lindex $ends 0]
+    return [join [concat [lrange $lines 0 $end-1] $caps [lrange $lines $end end]] \n]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+proc schematic::bits {} {
+    variable settle_bits
+    variable sequence
+    variable trail_bits
+    return [concat $settle_bits $sequence $trail_bits]
+}
+
+# Bit shown by the measured register in the evaluation of cycle N. Both
+# registers store 0 in reset, so cycles 0 and 1 show 0, and bit K of the
+# driver arrives in cycle K + 2.
+proc schematic::expected_bit {n} {
+    if {$n < 2} {
+        return 0
+    }
+    return [lindex [schematic::bits] $n-2]
+}
+
+proc schematic::vectors_wanted {cell} {
+    variable clock_nodes
+    set names {v(clk) v(q2) v(q2n) i(vdut)}
+    foreach stem [schematic::pairs $cell] {
+        lappend names v(xdut.${stem}_t) v(xdut.${stem}_f)
+    }
+    foreach node $clock_nodes {
+        lappend names v(xdut.$node)
+    }
+    return $names
+}
+
+proc schematic::deck {corner subckt} {
+    variable cell
+    variable corners
+    variable period_ns
+    variable slew_ps
+    variable release_ns
+    variable data_rise_ns
+    variable data_fall_ns
+    variable load_ff
+    variable step_ps
+    global env
+
+    set process [dict get $corners $corner process]
+    set vdd     [dict get $corners $corner vdd]
+    set temp    [dict get $corners $corner temp]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+    # A straight ramp of 50 ps from 20 to 80 % runs 0 to 100 % in 83.33 ps.
+    set ramp   [expr {$slew_ps / 0.6 * 1e-12}]
+    set period [expr {$period_ns * 1e-9}]
+    set high   [expr {$period / 2.0 - $ramp}]
+    set bits   [schematic::bits]
+    set stop   [expr {([llength $bits] + 2) * $period + 0.1e-9}]
+
+    set lines [list \
+        "* $cell schematic back-to-back run, $corner, generated by scripts/wddlff_schematic.tcl" \
+        ".lib $library $process" \
+        ".temp $temp" \
+        ".option method=gear seed=1" {} $subckt {}]
+
+    # Sources
+    lappend lines [format "Vdrive vdd_drive 0 %g" $vdd]
+    lappend lines [format "Vdut   vdd_dut   0 %g" $vdd]
+    lappend lines [format "Vclk   clk       0 pulse(0 %g 0 %.9g %.9g %.9g %.9g)" \
+                       $vdd $ramp $ramp $high $period]
+    set release [expr {$release_ns * 1e-9}]
+    lappend lines [format "Vrb    rb        0 pwl(0 0 %.9g 0 %.9g %g)" \
+                       $release [expr {$release + $ramp}] $vdd]
+
+    # Bit K is driven in the evaluation of cycle K and back at the spacer
+    # shortly after the edge that captures it.
+    foreach node {d dn} rail {1 0} {
+        set points [list 0 0]
+        set k 0
+        foreach bit $bits {
+            if {$bit == $rail} {
+                set rise [expr {$k * $period + $period / 2.0 + $data_rise_ns * 1e-9}]
+                set fall [expr {($k + 1) * $period + $data_fall_ns * 1e-9}]
+                lappend points $rise 0 [expr {$rise + $ramp}] $vdd \
+                    $fall $vdd [expr {$fall + $ramp}] 0
+            }
+            incr k
+        }
+        lappend lines [format "V%-5s %-9s 0 pwl(%s)" $node $node \
+                           [join [lmap point $points {format %.9g $point}]]]
+    }
+    lappend lines {}
+
+    # Registers and loads
+    foreach tag {drive dut} nodes {
+        {CLK clk D d  D_N dn  RESET_B rb VGND 0 VNB 0 VPB vdd_drive VPWR vdd_drive Q q1 Q_N q1n}
+        {CLK clk D q1 D_N q1n RESET_B rb VGND 0 VNB 0 VPB vdd_dut   VPWR vdd_dut   Q q2 Q_N q2n}
+    } {
+        set connections [lmap port [gums::ports $cell] {
+            if {![dict exists $nodes $port]} {
+                error "$cell has a port $port that the deck does not drive"
+            }
+            dict get $nodes $port
+        }]
+        lappend lines "X$tag [join $connections] $cell"
+    }
+    foreach node {q1 q1n q2 q2n} {
+        lappend lines [format "C%-4s %-4s 0 %gf" $node $node $load_ff]
+    }
+
+    lappend lines {} .control "set num_threads=1" \
+        [format "tran %gp %.9g 0 %gp" $step_ps $stop $step_ps] \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata vectors.txt [join [schematic::vectors_wanted $cell]]" \
+        .endc .end
+    return [join $lines \n]\n
+}
+
+# ----------------------------------------------------------------------------
+# Vectors
+# ----------------------------------------------------------------------------
+
+# Reads a wrdata file (one time column, names on the first line) and returns
+# a dict of time and every name in NAMES, each a list of doubles.
+proc schematic::read_vectors {path names} {
+    if {![file isfile $path]} {
+        error "no vector file $path"
+    }
+    set text [read [set handle [open $path r]]][close $handle]
+    set lines [split [string trimright $text] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "time"} {
+        error "[file tail $path] does not start with a time column"
+    }
+    set columns [dict create time 0]
+    foreach name $names {
+        set found [lsearch -all -exact $header $name]
+        if {[llength $found] == 0} {
+            error "[file tail $path] has no vector $name"
+        }
+        if {[llength $found] > 1} {
+            error "[file tail $path] has vector $name [llength $found] times"
+        }
+        dict set columns $name [lindex $found 0]
+    }
+
+    set width [llength $header]
+    set data [dict map {name column} $columns { list }]
+    set number 1
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "[file tail $path]:$number: [llength $fields] fields where the header has $width"
+        }
+        foreach field $fields {
+            if {![measure::finite $field]} {
+                error "[file tail $path]:$number: '$field' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {
+            error "[file tail $path]:$number: time runs backwards"
+        }
+        set last $time
+        dict for {name column} $columns {
+            dict lappend data $name [expr {double([lindex $fields $column])}]
+        }
+    }
+    if {[llength [dict get $data time]] < 2} {
+        error "[file tail $path] holds fewer than two time points"
+    }
+    return $data
+}
+
+proc schematic::vector {vectors name} {
+    if {![dict exists $vectors $name]} {
+        error "no vector $name"
+    }
+    return [dict get $vectors $name]
+}
+
+# Index I of the interval times(I) <= T <= times(I+1).
+proc schematic::locate {times t} {
+    set last [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
+        error "time $t s is outside the run"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc schematic::value_at {vectors name t} {
+    set times  [schematic::vector $vectors time]
+    set values [schematic::vector $vectors $name]
+    set i [schematic::locate $times $t]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# First time in FROM..TO at which NAME passes LEVEL in DIRECTION (rise or
+# fall), interpolated between samples.
+proc schematic::crossing {vectors name level direction from to} {
+    if {$direction ni {rise fall}} {
+        error "crossing direction '$direction' is neither rise nor fall"
+    }
+    set times  [schematic::vector $vectors time]
+    set values [schematic::vector $vectors $name]
+    set count [llength $times]
+    set i [schematic::locate $times [expr {max($from, [lindex $times 0])}]]
+    for {} {$i < $count - 1} {incr i} {
+        set t0 [lindex $times $i]
+        if {$t0 > $to} {
+            break
+        }
+        set t1 [lindex $times $i+1]
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level)
+                                 : ($v0 > $level && $v1 <= $level)} {
+            set t [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            if {$t >= $from && $t <= $to} {
+                return $t
+            }
+        }
+    }
+    error [format "%s does not %s through %g V between %.4f and %.4f ns" \
+               $name $direction $level [expr {$from * 1e9}] [expr {$to * 1e9}]]
+}
+
+# Charge drawn from a supply between FROM and TO: minus the integral of its
+# branch current, which ngspice gives as negative when the source delivers.
+proc schematic::charge {vectors name from to} {
+    if {$to <= $from} {
+        error "charge window $from to $to s is empty"
+    }
+    set times  [schematic::vector $vectors time]
+    set values [schematic::vector $vectors $name]
+    set first [schematic::locate $times $from]
+    set last  [schematic::locate $times $to]
+
+    set points [list $from [schematic::value_at $vectors $name $from]]
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        if {[lindex $times $i] > $from && [lindex $times $i] < $to} {
+            lappend points [lindex $times $i] [lindex $values $i]
+        }
+    }
+    lappend points $to [schematic::value_at $vectors $name $to]
+
+    set sum 0.0
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        set sum [expr {$sum + ($v0 + $v1) / 2.0 * ($t1 - $t0)}]
+    }
+    return [expr {-$sum}]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# (max - min) / max in percent.
+proc schematic::spread_pct {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs at least two values"
+    }
+    foreach value $values {
+        if {![measure::finite $value]} {
+            error "spread of '$value': not a number"
+        }
+    }
+    set high [tcl::mathfunc::max {*}$values]
+    set low  [tcl::mathfunc::min {*}$values]
+    if {$high <= 0} {
+        error "spread: the greatest value $high is not positive"
+    }
+    return [expr {($high - $low) / $high * 100.0}]
+}
+
+# Worst spread, over the cycles starting at STARTS, of v(STEM_t) + v(STEM_f)
+# at each phase in PHASES (ns). Returns {volts phase_ns}.
+proc schematic::pair_sum_spread {vectors prefix stem starts phases} {
+    set worst  -1.0
+    set at_ns  ""
+    foreach phase $phases {
+        set sums {}
+        foreach start $starts {
+            set t [expr {$start + $phase * 1e-9}]
+            lappend sums [expr {[schematic::value_at $vectors v(${prefix}${stem}_t) $t]
+                              + [schematic::value_at $vectors v(${prefix}${stem}_f) $t]}]
+        }
+        set spread [expr {[tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]}]
+        if {$spread > $worst} {
+            set worst $spread
+            set at_ns $phase
+        }
+    }
+    if {$at_ns eq ""} {
+        error "pair $stem: no phases to sample"
+    }
+    return [list $worst $at_ns]
+}
+
+# Problems of the outputs in the cycles starting at STARTS: the expected bit
+# in evaluation and the spacer in precharge, judged at 10 % of VDD.
+proc schematic::function_errors {vectors vdd starts bits} {
+    variable precharge_ns
+    variable evaluation_ns
+    set problems {}
+    foreach start $starts bit $bits {
+        foreach phase $precharge_ns {
+            set t [expr {$start + $phase * 1e-9}]
+            foreach name {v(q2) v(q2n)} {
+                set volts [schematic::value_at $vectors $name $t]
+                if {[catch {measure::level $name $volts $vdd} level] || $level != 0} {
+                    lappend problems [format "%s = %.3f V at %.3f ns, spacer expected" \
+                                          $name $volts [expr {$t * 1e9}]]
+                }
+            }
+        }
+        foreach phase $evaluation_ns {
+            set t [expr {$start + $phase * 1e-9}]
+            foreach name {v(q2) v(q2n)} expected [list $bit [expr {1 - $bit}]] {
+                set volts [schematic::value_at $vectors $name $t]
+                if {[catch {measure::level $name $volts $vdd} level] || $level != $expected} {
+                    lappend problems [format "%s = %.3f V at %.3f ns, %d expected" \
+                                          $name $volts [expr {$t * 1e9}] $expected]
+                }
+            }
+        }
+    }
+    return $problems
+}
+
+# Every figure of a run, with the cycle that sets each worst case.
+proc schematic::analyse {vectors vdd} {
+    variable period_ns
+    variable settle_bits
+    variable sequence
+    variable pair_ns
+    variable cell
+
+    set period [expr {$period_ns * 1e-9}]
+    set half   [expr {$vdd / 2.0}]
+    set count  [expr {[llength [schematic::bits]] + 2}]
+
+    # Cycle starts, CLK rising through 50 %
+    set starts {}
+    for {set n 0} {$n <= $count} {incr n} {
+        set from [expr {max(0.0, ($n - 0.25) * $period)}]
+        lappend starts [schematic::crossing $vectors v(clk) $half rise \
+                            $from [expr {($n + 0.25) * $period}]]
+    }
+
+    # Function over every cycle of the run
+    set all_bits {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend all_bits [schematic::expected_bit $n]
+    }
+    set problems [schematic::function_errors $vectors $vdd [lrange $starts 0 end-1] $all_bits]
+    dict set figures function_errors [llength $problems]
+    dict set figures function_problems $problems
+
+    # Measured cycles
+    set first [expr {[llength $settle_bits] + 2}]
+    set cycles {}
+    for {set k 0} {$k < [llength $sequence]} {incr k} {
+        lappend cycles [expr {$first + $k}]
+    }
+    set charges {}
+    set p1 {}
+    set p0 {}
+    set p2_slave {}
+    set p2_master {}
+    set residual_master {}
+    set residual_slave {}
+    foreach n $cycles {
+        set start [lindex $starts $n]
+        set next  [lindex $starts $n+1]
+        set rail  [expr {[schematic::expected_bit $n] ? "t" : "f"}]
+        set end   [expr {$start + $period / 2.0}]
+
+        lappend charges [schematic::charge $vectors i(vdut) $start $next]
+
+        set t_ckd1 [schematic::crossing $vectors v(xdut.ckd1) $half rise $start $end]
+        set t_p0b  [schematic::crossing $vectors v(xdut.p0b) $half rise $start $end]
+        set t_ckd3 [schematic::crossing $vectors v(xdut.ckd3) $half rise $start $end]
+        set t_x    [schematic::crossing $vectors v(xdut.x_$rail) $half rise $start $end]
+        lappend p1 [expr {($t_x - $t_ckd1) * 1e12}]
+        lappend p0 [expr {($t_x - $t_p0b) * 1e12}]
+
+        lappend p2_slave  [expr {[schematic::value_at $vectors v(xdut.s_$rail) $t_ckd3] / $vdd * 100.0}]
+        lappend p2_master [expr {[schematic::value_at $vectors v(xdut.m_$rail) $t_ckd3] / $vdd * 100.0}]
+
+        # The master is read as CLK starts to fall, the slave as P0 ends.
+        set t_fall [schematic::crossing $vectors v(clk) [expr {0.9 * $vdd}] fall $start $next]
+        lappend residual_master [expr {max([schematic::value_at $vectors v(xdut.m_t) $t_fall],
+                                           [schematic::value_at $vectors v(xdut.m_f) $t_fall]) / $vdd * 100.0}]
+        lappend residual_slave [expr {max([schematic::value_at $vectors v(xdut.s_t) $t_p0b],
+                                          [schematic::value_at $vectors v(xdut.s_f) $t_p0b]) / $vdd * 100.0}]
+    }
+
+    # Charge
+    dict set figures charges_fc [lmap charge $charges {expr {$charge * 1e15}}]
+    dict set figures charge_min_fc [expr {[tcl::mathfunc::min {*}$charges] * 1e15}]
+    dict set figures charge_max_fc [expr {[tcl::mathfunc::max {*}$charges] * 1e15}]
+    dict set figures charge_spread_pct [schematic::spread_pct $charges]
+
+    # Worst cycle of each rule
+    foreach {name values pick} [list \
+            p1_gap_min_ps $p1 min  p0_gap_min_ps $p0 min \
+            p2_slave_min_pct $p2_slave min  p2_master_min_pct $p2_master min \
+            residual_master_pct $residual_master max \
+            residual_slave_pct $residual_slave max] {
+        set worst [tcl::mathfunc::$pick {*}$values]
+        dict set figures $name $worst
+        dict set figures ${name}_cycle [lindex $cycles [lsearch -exact $values $worst]]
+    }
+
+    # Pair sums
+    set measured [lmap n $cycles {lindex $starts $n}]
+    set worst -1.0
+    foreach stem [schematic::pairs $cell] {
+        lassign [schematic::pair_sum_spread $vectors xdut. $stem $measured $pair_ns] volts phase
+        if {$volts > $worst} {
+            set worst $volts
+            dict set figures pair_sum_worst $stem
+            dict set figures pair_sum_phase_ns $phase
+        }
+    }
+    dict set figures pair_sum_spread_mv [expr {$worst * 1e3}]
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+# One line for every broken rule, none when all hold.
+proc schematic::broken_rules {figures} {
+    variable rules
+    set broken {}
+    if {![dict exists $figures function_errors]} {
+        lappend broken "function: no result"
+    } elseif {[dict get $figures function_errors] != 0} {
+        lappend broken "function: [dict get $figures function_errors] wrong output samples"
+    }
+    foreach {rule name bound limit} $rules {
+        if {![dict exists $figures $name] || ![measure::finite [dict get $figures $name]]} {
+            lappend broken "$rule: no figure $name"
+            continue
+        }
+        set value [dict get $figures $name]
+        if {$bound eq "min" ? $value < $limit : $value > $limit} {
+            set where ""
+            if {[dict exists $figures ${name}_cycle]} {
+                set where " in cycle [dict get $figures ${name}_cycle]"
+            }
+            lappend broken [format "%s: %s = %.3f%s, must be %s %s" $rule $name $value \
+                                $where [expr {$bound eq "min" ? ">=" : "<="}] $limit]
+        }
+    }
+    return $broken
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+proc schematic::main {arguments} {
+    variable cell
+    variable corners
+    variable node_ff
+    variable pair_ns
+    global env
+
+    set corner ss
+    set work [file join $::root build schematic]
+    set usage "usage: tclsh scripts/wddlff_schematic.tcl ?-corner ss|tt? ?-work DIR?"
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    foreach {option value} $arguments {
+        switch -- $option {
+            -corner { set corner $value }
+            -work   { set work $value }
+            default { error $usage }
+        }
+    }
+    if {![dict exists $corners $corner]} {
+        error "no corner '$corner'; the run knows [join [dict keys $corners] { and }]"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no model library $library"
+    }
+    set vdd  [dict get $corners $corner vdd]
+    set temp [dict get $corners $corner temp]
+
+    # Netlist
+    set folder [file normalize [file join $work $corner]]
+    file mkdir $folder
+    set cdl [gums::write_cdl $cell [file join $folder $cell.cdl]]
+    set text [read [set handle [open $cdl r]]][close $handle]
+    set nodes [schematic::internal_nodes $cell]
+    set subckt [schematic::stand_in $text $cell $nodes [expr {$node_ff * 1e-15}]]
+
+    puts "# $cell schematic, $corner, [format %.2f $vdd] V, $temp C, back-to-back 16-cycle run"
+    puts "# the schematic has no wiring, so [format %g $node_ff] fF from each of\
+          [llength $nodes] internal nodes to VGND stands in for it"
+    puts "# netlist $cdl"
+    puts "# pair sums sampled at [join $pair_ns {, }] ns after CLK rises"
+
+    # Run
+    set deck [file join $folder wddlff_schematic.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [schematic::deck $corner $subckt]
+    close $handle
+    set vector_file [file join $folder vectors.txt]
+    file delete $vector_file
+    set started [clock milliseconds]
+    measure::run_ngspice $deck $folder
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Figures
+    set vectors [schematic::read_vectors $vector_file [schematic::vectors_wanted $cell]]
+    set figures [schematic::analyse $vectors $vdd]
+    foreach problem [lrange [dict get $figures function_problems] 0 4] {
+        puts "# $problem"
+    }
+    puts [measure::figure function_errors [dict get $figures function_errors] 0]
+    foreach {name digits} {
+        charge_min_fc       2
+        charge_max_fc       2
+        charge_spread_pct   3
+        p1_gap_min_ps       1
+        p0_gap_min_ps       1
+        p2_slave_min_pct    1
+        p2_master_min_pct   1
+        pair_sum_spread_mv  2
+        residual_master_pct 2
+        residual_slave_pct  2
+    } {
+        puts [measure::figure $name [dict get $figures $name] $digits]
+    }
+    puts "pair_sum_worst = [dict get $figures pair_sum_worst]"
+    puts [measure::figure pair_sum_phase_ns [dict get $figures pair_sum_phase_ns] 2]
+    puts "# ngspice ran [format %.0f $seconds] s"
+
+    set broken [schematic::broken_rules $figures]
+    if {[llength $broken] > 0} {
+        error "broken: [join $broken {; }]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {schematic::main $argv} message]} {
+        puts stderr "wddlff_schematic: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -7,7 +7,7 @@ One source tree gives the layout, CDL, LEF, Verilog, Liberty characterised with 
 ## 1. Cells
 
 The cells of the first release are listed below with the nearest cell of sky130_fd_sc_hd and its area.
-Only gums_dffr_1 is drawn so far.
+Only gums_dffr_1 is drawn so far, and gums_wddlff_1 exists as a schematic.
 
 | Cell | Function | Kit neighbour | Kit area (um2) | Drawn |
 |---|---|---|---|---|
@@ -20,13 +20,17 @@ Only gums_dffr_1 is drawn so far.
 | gums_dffrs_1 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_2 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_4 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
-| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no |
+| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no; schematic of 90 devices |
 | gums_wddlff_2 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no |
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
 
 gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
 Its datasheet is doc/datasheets/gums_dffr_1.md.
+
+gums_wddlff_1 exists as its device table (gums/netlist.tcl) and the CDL written from it (cdl/gums_wddlff_1.cdl), 90 devices against the 68 of the kit pair.
+Its circuit and the schematic figures that check the rules of the plan's prototype are in doc/wddlff.rst.
+Its layout is not drawn yet, so it is not in signoff/gums.toml, its area against the kit pair (65.06 um2) is not known, and tests/wddlff.test and benches/rails.tcl run on the schematic or a stand-in until it is.
 
 ## 2. Layout
 
@@ -156,7 +160,7 @@ Those marked planned do not exist yet.
 | Folder | Contents |
 |---|---|
 | gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader and SPICE port reader shared by the scripts, char/ and benches/ |
-| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl |
+| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic run of the dual-rail register) |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
 | benches/ | specification benches and their measurement procedures |
