@@ -172,19 +172,20 @@ Those marked planned do not exist yet.
 ## 8. Build Times
 
 The build times below were measured on an eight-core machine of this project, from a clean build folder, with `/usr/bin/time`.
+The test and CI rows come from the fresh-clone runs of `bash .ci/run` of the dual-rail register change; the other rows are older.
 The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 | Command | Two cores | Eight cores |
 |---|---|---|
 | `make` | 75.9 s | 68.8 s |
 | characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
-| `tclsh tests/all.tcl` | 93.1 s | 98.2 s |
+| `tclsh tests/all.tcl`, sum of the suite times | 337.0 s | 328.9 s |
 | `signoff run signoff/gums.toml` | 17.8 s | 10.1 s |
-| `bash .ci/run` on a fresh clone | 170.0 s | 181.1 s |
+| `bash .ci/run` on a fresh clone | 521.2 s | 508.0 s |
 
 Characterisation is most of `make`.
 It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
-The test suites run one after the other.
+The test suites run one after the other, and the ngspice runs of tcq.test, rails.test and wddlff.test take most of their time, on two cores and on eight alike.
 
 ## 9. Open Items
 
