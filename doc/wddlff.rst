@@ -16,7 +16,8 @@ devices, 65.06 um2).
 
 The circuit of gums_wddlff_1 exists as its device table (gums::wddlff_table in
 gums/netlist.tcl) and the CDL written from it (cdl/gums_wddlff_1.cdl). Its
-layout is not drawn yet, so every figure below comes from the schematic.
+layout is not drawn yet (Section 8), so every figure below comes from the
+schematic.
 
 
 1. Ports
@@ -330,3 +331,25 @@ The discharge residual is the worse of two readings, as a share of VDD: the
 higher rail of each internal node pair during that pair's spacer interval,
 over every precharge half-cycle, and the shortfall below VDD of the m_r and
 s_r rails that carry the 1 at the instant the slave closes (CKD3 rising).
+
+
+8. Layout
+=========
+
+The layout is not drawn yet. A first floorplan placed the false half as the
+mirror image of the true half about the centre line, each half ordered from
+the centre outward as reset devices, slave, master and pass gate, then the
+output stage with Q at the cell edge, and the clock column in between as
+inverter pairs and single inverters. The cell came to about 55 um, some
+150 um2 or 2.3 times the kit pair. A maze router on the li1 lanes and met1
+tracks of the cell, with every shape kept at the kit's spacing from every
+other net, routed one half with no crossing at one floorplan but not after
+the pins moved it by 1.6 um, and never routed the clock column.
+
+The clock column is the bound. CK, CKQ, CKD1, CKD3, P0B and RST must all
+cross it to reach both halves, on six met1 tracks, while every inverter
+output blocks the li1 lanes at its column and the reset ties of the two
+halves arrive on opposite levels. Two changes lower that demand: an inverter
+pair in each half that makes CKQ from CK, which leaves five nets to cross,
+and poly straps that carry each chain input past the output of the stage
+before it.
