@@ -19,6 +19,16 @@ namespace eval measure {
 # ngspice
 # ----------------------------------------------------------------------------
 
+# Writes TEXT as the deck NAME in FOLDER and returns its path.
+proc measure::write_deck {folder name text} {
+    file mkdir $folder
+    set deck [file join $folder $name]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    return $deck
+}
+
 # Runs DECK in batch mode inside FOLDER and returns the log text. The deck
 # must set num_threads itself; a .spiceinit in the folder says the same, so
 # the run stays single-threaded even if the deck's .control is edited later.

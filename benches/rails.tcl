@@ -222,11 +222,7 @@ proc rails::skews {delays} {
 
 # Writes the deck into FOLDER, runs it, and returns the delays of every DUT.
 proc rails::measure {folder title models vdd duts} {
-    file mkdir $folder
-    set deck [file join $folder rails.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [rails::deck $title $models $vdd $duts]
-    close $handle
+    set deck [measure::write_deck $folder rails.sp [rails::deck $title $models $vdd $duts]]
 
     # A rail read in place of the other usually leaves a timed edge that
     # never comes, and ngspice's failed measurement voids the run. The levels

@@ -148,11 +148,7 @@ proc tcq::read_log {text vdd duts} {
 
 # Writes the deck into FOLDER, runs it, and returns the figures of every DUT.
 proc tcq::measure {folder title models vdd duts} {
-    file mkdir $folder
-    set deck [file join $folder tcq.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [tcq::deck $title $models $vdd $duts]
-    close $handle
+    set deck [measure::write_deck $folder tcq.sp [tcq::deck $title $models $vdd $duts]]
     set text [measure::run_ngspice $deck $folder]
     return [tcq::read_log $text $vdd $duts]
 }

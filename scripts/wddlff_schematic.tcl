@@ -623,10 +623,7 @@ proc schematic::main {arguments} {
     puts "# pair sums sampled at [join $pair_ns {, }] ns after CLK rises"
 
     # Run
-    set deck [file join $folder wddlff_schematic.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [schematic::deck $corner $subckt]
-    close $handle
+    set deck [measure::write_deck $folder wddlff_schematic.sp [schematic::deck $corner $subckt]]
     set vector_file [file join $folder vectors.txt]
     file delete $vector_file
     set started [clock milliseconds]
