@@ -2,9 +2,9 @@
 # Makefile    Build, test and sign off the GUMS library
 # ----------------------------------------------------------------------------
 
+# Cells that are drawn, and those of them that are characterised
+DRAWN   := gums_dffr_1 gums_wddlff_1
 CELLS   := gums_dffr_1
-# Cells whose schematic exists and whose layout is not drawn yet
-DESIGNED := gums_wddlff_1
 KIT     := sky130_fd_sc_hd__dfrtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 ifeq ($(PDK_ROOT),)
@@ -12,13 +12,14 @@ $(error PDK_ROOT must name the folder that holds the sky130A kit)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-LAYOUT_SOURCES := $(foreach part,rules sizing netlist devices tracks layout dff cdl,gums/$(part).tcl) \
+LAYOUT_SOURCES := $(foreach part,rules sizing netlist devices tracks layout dff wddlff cdl,gums/$(part).tcl) \
                   scripts/build_cell.tcl
 
-GDS       := $(CELLS:%=build/gds/%.gds)
-LEF       := $(CELLS:%=build/lef/%.lef)
-CDL       := $(CELLS:%=build/cdl/%.cdl) $(DESIGNED:%=build/cdl/%.cdl)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+GDS       := $(DRAWN:%=build/gds/%.gds)
+LEF       := $(DRAWN:%=build/lef/%.lef)
+CDL       := $(DRAWN:%=build/cdl/%.cdl)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+CHARACTERISED := $(CELLS:%=build/extracted/%.spice)
 KIT_NET   := $(KIT:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/gums__%.lib)
 TYPICAL   := build/lib/gums__tt_025C_1v80.lib
@@ -61,7 +62,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 $(KIT_NET):
 	signoff extract signoff/gums.toml $(KIT)
 
-$(LIB) &: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard char/*.tcl) gums/spice.tcl
+$(LIB) &: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(wildcard char/*.tcl) gums/spice.tcl
 	tclsh char/char.tcl -netlists build/extracted -lef lef -out build/lib -work build/char $(CELLS)
 
 build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl gums/liberty.tcl

@@ -68,7 +68,9 @@ proc gums::units {value} {
 # Template
 # ----------------------------------------------------------------------------
 
-proc gums::template {width} {
+# TAPS lists the x of tap columns inside the cell; the implant hints leave
+# room for the ptap's psdm and the ntap's nsdm there (gums::tap).
+proc gums::template {width {taps {}}} {
     set height [gums::rule cell_height]
 
     # Wells and implants
@@ -77,14 +79,37 @@ proc gums::template {width} {
         [expr {$width + [dict get $nwell right]}] [dict get $nwell top]
     gums::rect pwell 0 [dict get [gums::rule rail VGND li1] bottom] $width \
         [dict get [gums::rule layer nsdm] top]
+    variable tap_implant
+    variable tap_band
     foreach implant {nsdm psdm hvtp} hint {NSDM PSDM HVTP} {
         set extent [gums::rule layer $implant]
-        set box [list \
-            [gums::units [dict get $extent left]] \
-            [gums::units [dict get $extent bottom]] \
-            [gums::units [expr {$width + [dict get $extent right]}]] \
-            [gums::units [dict get $extent top]]]
-        property MASKHINTS_$hint {*}[lmap value $box { string cat $value i }]
+        set left [dict get $extent left]
+        set right [expr {$width + [dict get $extent right]}]
+        set bottom [dict get $extent bottom]
+        set top [dict get $extent top]
+        set boxes {}
+        if {$implant ne "hvtp" && [llength $taps] > 0} {
+            # The band along the cell edge stays whole, as in the kit's tap
+            # cell, so that the rows above and below meet the usual implant.
+            if {$implant eq "nsdm"} {
+                lappend boxes $left $bottom $right $tap_band
+                set bottom $tap_band
+            } else {
+                set band [expr {[gums::rule cell_height] - $tap_band}]
+                lappend boxes $left $band $right $top
+                set top $band
+            }
+            set x0 $left
+            foreach xt [lsort -real $taps] {
+                lappend boxes $x0 $bottom [expr {$xt - $tap_implant}] $top
+                set x0 [expr {$xt + $tap_implant}]
+            }
+            lappend boxes $x0 $bottom $right $top
+        } else {
+            lappend boxes $left $bottom $right $top
+        }
+        set values [lmap value $boxes { string cat [gums::units $value] i }]
+        property MASKHINTS_$hint {*}$values
     }
 
     # Rails, li1 under met1, with a via column every site
@@ -106,6 +131,28 @@ proc gums::template {width} {
     property LEFclass CORE
     property LEFsite [gums::rule site]
     property LEFsymmetry "X Y"
+}
+
+# A tap column at x: a ptap to VGND at the foot and an ntap to VPWR at the
+# head, each 0.17 um wide with one contact, and li1 into its rail. Its
+# implants reach tap_implant past x on either side, where the template's
+# hints stop; the nearest other diffusion must keep 0.125 um more.
+namespace eval gums {
+    variable tap_implant 0.21
+    variable tap_band 0.19
+}
+
+# The taps keep clear of the implant bands along the cell edges, whose
+# width is tap_band: the psdm of the ptap starts where the nsdm band ends.
+proc gums::tap {x} {
+    set a [expr {$x - 0.085}]
+    set b [expr {$x + 0.085}]
+    gums::rect psubdiff $a 0.315 $b 0.845
+    gums::rect psubdiffcont $a 0.49 $b 0.66
+    gums::rect locali $a 0 $b 0.74
+    gums::rect nsubdiff $a 1.875 $b 2.405
+    gums::rect nsubdiffcont $a 2.08 $b 2.25
+    gums::rect locali $a 2.0 $b [gums::rule cell_height]
 }
 
 # ----------------------------------------------------------------------------

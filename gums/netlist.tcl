@@ -14,11 +14,14 @@ namespace eval gums {
 # ----------------------------------------------------------------------------
 # Ports, in the kit's order
 # ----------------------------------------------------------------------------
+# The dual-rail register is wider than two tap reaches (15 um each, LU.2 and
+# LU.3), so it carries its own taps, and its wells are its supplies: like
+# the kit's tap cell it has no VNB or VPB port.
 
 proc gums::ports {cell} {
     switch -glob -- $cell {
         gums_dffr_*   { return {CLK D RESET_B VGND VNB VPB VPWR Q} }
-        gums_wddlff_* { return {CLK D D_N RESET_B VGND VNB VPB VPWR Q Q_N} }
+        gums_wddlff_* { return {CLK D D_N RESET_B VGND VPWR Q Q_N} }
         default       { error "gums: no port list for cell '$cell'" }
     }
 }
@@ -40,7 +43,8 @@ proc gums::port_directions {cell} {
 # Device table
 # ----------------------------------------------------------------------------
 # One row a device: name, type (n or p), drain, gate, source, width key.
-# Bulk is VNB for n and VPB for p. Widths come from gums/sizing.tcl.
+# Bulk is VNB for n and VPB for p, or VGND and VPWR in a cell with taps
+# (gums::bulk). Widths come from gums/sizing.tcl.
 
 proc gums::dffr_table {} {
     return {
@@ -88,11 +92,16 @@ proc gums::dffr_table {} {
 
 # Clock column: RST, the NOR2 that keeps CK and CKB complementary while
 # RESET_B is low, the delay chain CK -> CKD1 -> CKD2 -> CKD3, and P0B, low
-# from CK rising to CKD1B falling.
+# from CK rising to CKD1B falling. CKD1B is five inverters behind CK, so
+# that P0 lasts as long as it did when the chain also drove both output
+# stages; each half now makes its own output clock CKQ_@. CK and the
+# pull-down of P0B are doubled, because their wires cross the whole cell:
+# with one stack, P0B fell too slowly in the extracted netlist to clear the
+# slave before P0 ended.
 proc gums::wddlff_clock_table {} {
     return {
-        MN_rst   n  RST    RESET_B  VGND   clk_n
-        MP_rst   p  RST    RESET_B  VPWR   clk_p
+        MN_rst   n  RST    RESET_B  VGND   rsti_n
+        MP_rst   p  RST    RESET_B  VPWR   rsti_p
 
         MN_ckbc  n  CKB    CLK      VGND   nor_n
         MN_ckbr  n  CKB    RST      VGND   nor_n
@@ -101,13 +110,19 @@ proc gums::wddlff_clock_table {} {
 
         MN_ck    n  CK     CKB      VGND   ck_n
         MP_ck    p  CK     CKB      VPWR   ck_p
+        MN_ckx   n  CK     CKB      VGND   ck_n
+        MP_ckx   p  CK     CKB      VPWR   ck_p
 
-        MN_c1    n  ckc1   CK       VGND   ckc_n
-        MP_c1    p  ckc1   CK       VPWR   ckc_p
-        MN_c2    n  CKQ    ckc1     VGND   ckq_n
-        MP_c2    p  CKQ    ckc1     VPWR   ckq_p
-        MN_d1b   n  CKD1B  CKQ      VGND   clk_n
-        MP_d1b   p  CKD1B  CKQ      VPWR   clk_p
+        MN_c1    n  ckc1   CK       VGND   clk_n
+        MP_c1    p  ckc1   CK       VPWR   clk_p
+        MN_c2    n  ckc2   ckc1     VGND   clk_n
+        MP_c2    p  ckc2   ckc1     VPWR   clk_p
+        MN_c3    n  ckc3   ckc2     VGND   clk_n
+        MP_c3    p  ckc3   ckc2     VPWR   clk_p
+        MN_c4    n  ckc4   ckc3     VGND   clk_n
+        MP_c4    p  ckc4   ckc3     VPWR   clk_p
+        MN_d1b   n  CKD1B  ckc4     VGND   clk_n
+        MP_d1b   p  CKD1B  ckc4     VPWR   clk_p
         MN_d1    n  CKD1   CKD1B    VGND   clk_n
         MP_d1    p  CKD1   CKD1B    VPWR   clk_p
         MN_d2b   n  CKD2B  CKD1     VGND   clk_n
@@ -129,6 +144,8 @@ proc gums::wddlff_clock_table {} {
 
         MN_p0a   n  P0B    CK       p0     p0_n
         MN_p0b   n  p0     CKD1B    VGND   p0_n
+        MN_p0c   n  P0B    CK       p0x    p0_n
+        MN_p0d   n  p0x    CKD1B    VGND   p0_n
         MP_p0a   p  P0B    CK       VPWR   p0_p
         MP_p0b   p  P0B    CKD1B    VPWR   p0_p
     }
@@ -136,7 +153,9 @@ proc gums::wddlff_clock_table {} {
 
 # One rail. @ is the rail letter (t or f), DATA and OUT its pins, and
 # RS and RSB the gates of the reset nfets on s_@ and sb_@: RST on the
-# device that stores the rail's reset value, VGND on its dummy.
+# device that stores the rail's reset value, VGND on its dummy. CKQ_@, two
+# inverters behind CK, is made in the half, so that only five clock nets
+# (CK, CKD1, CKD3, P0B, RST) cross the clock column of the layout.
 proc gums::wddlff_half_table {} {
     return {
         MP_tg_@   p  m_@    CK     DATA   tg_p
@@ -164,11 +183,16 @@ proc gums::wddlff_half_table {} {
         MN_rsb_@  n  sb_@   RSB    r_@    rst_n
         MN_rsd_@  n  r_@    CKD1   VGND   rst_n
 
+        MN_cq1_@  n  cq_@   CK     VGND   ckc_n
+        MP_cq1_@  p  cq_@   CK     VPWR   ckc_p
+        MN_cq2_@  n  CKQ_@  cq_@   VGND   ckq_n
+        MP_cq2_@  p  CKQ_@  cq_@   VPWR   ckq_p
+
         MN_q1_@   n  OUT    sb_@   VGND   out_n
-        MN_q2_@   n  OUT    CKQ    VGND   out_n
-        MP_q2_@   p  o_@    CKQ    VPWR   out_p
+        MN_q2_@   n  OUT    CKQ_@  VGND   out_n
+        MP_q2_@   p  o_@    CKQ_@  VPWR   out_p
         MP_q1_@   p  OUT    sb_@   o_@    out_p
-        MN_or_@   n  o_@    CKQ    VGND   or_n
+        MN_or_@   n  o_@    CKQ_@  VGND   or_n
     }
 }
 
@@ -185,6 +209,16 @@ proc gums::wddlff_table {} {
     return $table
 }
 
+# Bulk net of a device type: the well port, or the supply where the cell
+# has no well port
+proc gums::bulk {cell type} {
+    set ports [gums::ports $cell]
+    if {$type eq "n"} {
+        return [expr {"VNB" in $ports ? "VNB" : "VGND"}]
+    }
+    return [expr {"VPB" in $ports ? "VPB" : "VPWR"}]
+}
+
 # The table of a cell with its widths filled in: a list of dicts.
 proc gums::netlist {cell} {
     variable gate_length
@@ -199,7 +233,7 @@ proc gums::netlist {cell} {
         if {![dict exists $widths $key]} {
             error "gums: $cell has no width '$key' in gums/sizing.tcl"
         }
-        set bulk [expr {$type eq "n" ? "VNB" : "VPB"}]
+        set bulk [gums::bulk $cell $type]
         lappend devices [dict create name $name type $type \
             d $drain g $gate s $source b $bulk \
             w [dict get $widths $key] l $gate_length]

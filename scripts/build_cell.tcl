@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {rules sizing netlist devices tracks layout dff cdl} {
+foreach part {rules sizing netlist devices tracks layout dff wddlff cdl} {
     source [file join $root gums $part.tcl]
 }
 
@@ -25,7 +25,8 @@ cd $out
 if {[catch {
     load ${cell}_work
     switch -glob -- $cell {
-        gums_dffr_* { set width [gums::dff::build $cell] }
+        gums_dffr_*   { set width [gums::dff::build $cell] }
+        gums_wddlff_* { set width [gums::wddlff::build $cell] }
         default     { error "gums: no family for cell '$cell'" }
     }
     select top cell
