@@ -581,9 +581,15 @@ test cdl-5.4 {pass gate drawn 0.43 um against the reference 0.42 um} -setup {
     set gums::sizing $saved
 } -result {property errors}
 
-test cdl-5.5 {ports in the kit's order} -body {
+test cdl-5.5 {ports in the kit's order, with no well ports in a cell with taps} -body {
     lindex [split [gums::cdl_text gums_wddlff_1] \n] 1
-} -result {.SUBCKT gums_wddlff_1 CLK D D_N RESET_B VGND VNB VPB VPWR Q Q_N}
+} -result {.SUBCKT gums_wddlff_1 CLK D D_N RESET_B VGND VPWR Q Q_N}
+
+test cdl-5.6 {every bulk of the register is on a supply} -body {
+    lsort -unique [lmap line [lrange [split [gums::cdl_text gums_wddlff_1] \n] 3 end-2] {
+        lindex $line 4
+    }]
+} -result {VGND VPWR}
 
 file delete -force $scratch
 tcltest::cleanupTests

@@ -6,9 +6,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {rules sizing netlist devices tracks layout dff} {
+foreach part {rules sizing netlist devices tracks layout dff wddlff} {
     source [file join $root gums $part.tcl]
 }
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gums_generator_[pid]]
 file delete -force $scratch
@@ -104,10 +105,24 @@ proc clear_of {x0 y0 x1 y1 rects} {
     return 1
 }
 
+# 1 when the rectangle is covered by the union of RECTS, which must not
+# overlap one another, as Magic's LEF rectangles do not
+proc covered {x0 y0 x1 y1 rects} {
+    set area 0.0
+    foreach rect $rects {
+        lassign $rect rx0 ry0 rx1 ry1
+        set w [expr {min($x1, $rx1) - max($x0, $rx0)}]
+        set h [expr {min($y1, $ry1) - max($y0, $ry0)}]
+        if {$w > 0 && $h > 0} { set area [expr {$area + $w * $h}] }
+    }
+    return [expr {$area >= ($x1 - $x0) * ($y1 - $y0) - 1e-9}]
+}
+
 # On-track access points of a pin: li1 grid x (0.23 + 0.46i) on a met1
-# track y (0.17 + 0.34k) where an mcon fits in the pin's li1, or the pin's
-# own met1 holds a via pad, and a met1 pad of 0.29 by 0.23, in either
-# direction, keeps 0.14 um from the met1 of every other net.
+# track y (0.17 + 0.34k) where an mcon fits in the pin's li1 (which may be
+# split into several rectangles), or the pin's own met1 holds a via pad,
+# and a met1 pad of 0.29 by 0.23, in either direction, keeps 0.14 um from
+# the met1 of every other net. The grid runs over 200 sites.
 proc access_points {lef pin} {
     set li [pin_rects $lef $pin]
     set metal [met1_rects $lef]
@@ -117,11 +132,11 @@ proc access_points {lef pin} {
         if {$owner ne $pin} { lappend others {*}$rects }
     }
     set points {}
-    for {set i 0} {$i < 80} {incr i} {
+    for {set i 0} {$i < 200} {incr i} {
         set x [expr {0.23 + 0.46 * $i}]
         for {set k 0} {$k < 9} {incr k} {
             set y [expr {0.17 + 0.34 * $k}]
-            set landed [inside [expr {$x - 0.085}] [expr {$y - 0.085}] \
+            set landed [covered [expr {$x - 0.085}] [expr {$y - 0.085}] \
                             [expr {$x + 0.085}] [expr {$y + 0.085}] $li]
             foreach {half_x half_y} {0.145 0.115 0.115 0.145} {
                 set pad [list [expr {$x - $half_x}] [expr {$y - $half_y}] \
@@ -259,6 +274,101 @@ test generator-2.9 {met1 of the pin itself holds access points and blocks nothin
 test generator-2.4 {a pin rectangle off every track is caught by the crossing check} -body {
     on_track_crossing {{0.30 0.30 0.40 0.45}}
 } -result 0
+
+# ----------------------------------------------------------------------------
+# Dual-rail register
+# ----------------------------------------------------------------------------
+
+test generator-5.1 {gums_wddlff_1 builds clean in Magic's own rule check} -body {
+    lassign [build_cell $root gums_wddlff_1] code output out
+    set ::wddlff $out
+    list $code [regexp {gums: gums_wddlff_1 width [0-9.]+ um, magic drc 0\M} $output]
+} -result {0 1}
+
+test generator-5.2 {the register's LEF cell is whole sites wide and one row high} -body {
+    set text [read [set handle [open [file join $::wddlff gums_wddlff_1.lef]]]][close $handle]
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $text -> width height
+    set sites [expr {$width / 0.46}]
+    list [expr {abs($sites - round($sites)) < 1e-6}] $height
+} -result {1 2.720}
+
+foreach pin {CLK D D_N RESET_B Q Q_N} {
+    test generator-5.3.$pin "pin $pin of the register offers two on-track access points" -body {
+        expr {[llength [access_points [file join $::wddlff gums_wddlff_1.lef] $pin]] >= 2}
+    } -result 1
+}
+
+# The access points of the false rail's pins are those of the true rail's,
+# mirrored about the centre line of the cell.
+proc mirrored_points {lef pin width} {
+    lsort [lmap point [access_points $lef $pin] {
+        lassign $point x y
+        list [format %.2f [expr {$width - $x}]] $y
+    }]
+}
+
+test generator-5.4 {D_N and Q_N have the access points of D and Q, mirrored} -body {
+    set lef [file join $::wddlff gums_wddlff_1.lef]
+    set width [dict get [gums::wddlff::align] width]
+    list [expr {[mirrored_points $lef D $width] eq [lsort [access_points $lef D_N]]}] \
+         [expr {[mirrored_points $lef Q $width] eq [lsort [access_points $lef Q_N]]}]
+} -result {1 1}
+
+test generator-5.5 {CLK and RESET_B sit in the clock column} -body {
+    set lef [file join $::wddlff gums_wddlff_1.lef]
+    set plan [gums::wddlff::align]
+    set x0 [dict get $plan x0]
+    set x1 [expr {$x0 + [dict get $plan cw]}]
+    lmap pin {CLK RESET_B} {
+        set inside 1
+        foreach point [access_points $lef $pin] {
+            if {[lindex $point 0] <= $x0 || [lindex $point 0] >= $x1} { set inside 0 }
+        }
+        set inside
+    }
+} -result {1 1}
+
+# Area of every drawn layer that the two halves do not share, in um2
+proc half_difference {gds left right} {
+    global python root
+    set script [file join $root tests cases generator halves.py]
+    set result {}
+    foreach line [split [string trim [exec $python $script $gds gums_wddlff_1 $left $right]] \n] {
+        lappend result {*}$line
+    }
+    return $result
+}
+
+test generator-5.6 {the halves are mirror images in every drawn layer} -body {
+    set plan [gums::wddlff::align]
+    set x0 [dict get $plan x0]
+    half_difference [file join $::wddlff gums_wddlff_1.gds] $x0 [expr {$x0 + [dict get $plan cw]}]
+} -result {diff 0.0000 tap 0.0000 poly 0.0000 licon 0.0000 li1 0.0000 mcon 0.0000 met1 0.0000}
+
+test generator-5.7 {the same check reaching into the column, whose edges differ, finds them} -body {
+    set plan [gums::wddlff::align]
+    set x0 [expr {[dict get $plan x0] + 0.73}]
+    set different {}
+    dict for {layer area} [half_difference [file join $::wddlff gums_wddlff_1.gds] $x0 \
+                               [expr {[dict get $plan x0] + [dict get $plan cw] - 0.73}]] {
+        if {$area > 0} { lappend different $layer }
+    }
+    set different
+} -result {li1 mcon met1}
+
+test generator-5.8 {the alignment puts D, Q, CLK and RESET_B on the li1 x grid} -body {
+    set plan [gums::wddlff::align]
+    set x0 [dict get $plan x0]
+    set cw [dict get $plan cw]
+    lassign [gums::wddlff::half_plan [list zD [dict get $plan zD]]] - hat
+    lassign [gums::wddlff::column_plan [list $gums::wddlff::align_slot [dict get $plan slot]] \
+                 [dict get $plan start]] - cat
+    lmap x [list [expr {$x0 - [dict get $hat C2]}] [expr {$x0 + $cw + [dict get $hat C2]}] \
+                 [expr {$x0 - [dict get $hat E3]}] [expr {$x0 + $cw + [dict get $hat E3]}] \
+                 [expr {$x0 + [dict get $cat gK0]}] [expr {$x0 + [dict get $cat gK2]}]] {
+        gums::on_track $x 0.23 0.46
+    }
+} -result {1 1 1 1 1 1}
 
 # A copy of the generator whose sizing table has one width changed
 proc sized_tree {name pattern replacement} {

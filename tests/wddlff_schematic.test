@@ -262,9 +262,9 @@ test schematic-6.11 {no function result fails} -body {
 # Netlist and deck
 # ----------------------------------------------------------------------------
 
-test schematic-7.1 {the pairs are the eleven stems of the device table} -body {
+test schematic-7.1 {the pairs are the thirteen stems of the device table} -body {
     lsort [schematic::pairs gums_wddlff_1]
-} -result [lsort {m c xb a b x sb s k o r}]
+} -result [lsort {m c xb a b x sb s k o r cq CKQ}]
 
 test schematic-7.2 {the capacitors go inside the subcircuit} -body {
     schematic::stand_in "* cell\n.SUBCKT gums_wddlff_1 A\nXM1 a A b b m w=1\n.ENDS gums_wddlff_1\n" \
@@ -291,8 +291,8 @@ test schematic-7.5 {D rises for the 10 ones and D_N for the 11 zeros of the bits
 
 test schematic-7.6 {the measured register is fed by the first} -body {
     set deck [schematic::deck tt "* subcircuit"]
-    list [regexp -line {^Xdrive clk d dn rb 0 0 vdd_drive vdd_drive q1 q1n gums_wddlff_1$} $deck] \
-         [regexp -line {^Xdut clk q1 q1n rb 0 0 vdd_dut vdd_dut q2 q2n gums_wddlff_1$} $deck]
+    list [regexp -line {^Xdrive clk d dn rb 0 vdd_drive q1 q1n gums_wddlff_1$} $deck] \
+         [regexp -line {^Xdut clk q1 q1n rb 0 vdd_dut q2 q2n gums_wddlff_1$} $deck]
 } -result {1 1}
 
 # ----------------------------------------------------------------------------

@@ -16,7 +16,7 @@ Vd   d    0 pwl(0 0 7.5n 0 7.5833333n 1.8 12.5n 1.8 12.583333n 0
 + 27.5n 0 27.583333n 1.8)
 Vdn  dn   0 pwl(0 0 17.5n 0 17.583333n 1.8 22.5n 1.8 22.583333n 0)
 
-X1 clk d dn rb 0 0 vpwr vpwr q qn gums_wddlff_1
+X1 clk d dn rb 0 vpwr q qn gums_wddlff_1
 Cq  q  0 5f
 Cqn qn 0 5f
 

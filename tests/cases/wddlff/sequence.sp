@@ -24,29 +24,29 @@ Vd_a  d_a   0 pwl(0 0 10.5n 0 10.55n {vdd} 15.5n {vdd} 15.55n 0
 Vdn_a dn_a  0 pwl(0 0 20.5n 0 20.55n {vdd} 25.5n {vdd} 25.55n 0
 + 50.5n 0 50.55n {vdd} 55.5n {vdd} 55.55n 0 80.5n 0 80.55n {vdd} 85.5n {vdd} 85.55n 0)
 Vrb_a rb_a  0 pwl(0 0 7n 0 7.05n {vdd} 43n {vdd} 43.05n 0 67n 0 67.05n {vdd})
-Xa clk d_a dn_a rb_a 0 0 vpwr vpwr q_a qn_a gums_wddlff_1
+Xa clk d_a dn_a rb_a 0 vpwr q_a qn_a gums_wddlff_1
 Cq_a  q_a   0 5f
 Cqn_a qn_a  0 5f
 
 * Toggles
 * D = Q_N and D_N = Q. RESET_B rises at 27 ns in precharge 2 on t1 and at
-* 30.5 ns in evaluation 2 on t2. On x0, x20, x40, x360 and x600 its
-* midpoint comes 0, 20, 40, 360 and 600 ps before the midpoint of the CLK
+* 30.5 ns in evaluation 2 on t2. On x0, x20, x40, x750 and x900 its
+* midpoint comes 0, 20, 40, 750 and 900 ps before the midpoint of the CLK
 * edge at 45 ns.
 Vrb_t1   rb_t1   0 pwl(0 0 27n 0 27.05n {vdd})
 Vrb_t2   rb_t2   0 pwl(0 0 30.5n 0 30.55n {vdd})
 Vrb_x0   rb_x0   0 pwl(0 0 45n 0 45.05n {vdd})
 Vrb_x20  rb_x20  0 pwl(0 0 44.98n 0 45.03n {vdd})
 Vrb_x40  rb_x40  0 pwl(0 0 44.96n 0 45.01n {vdd})
-Vrb_x360 rb_x360 0 pwl(0 0 44.64n 0 44.69n {vdd})
-Vrb_x600 rb_x600 0 pwl(0 0 44.40n 0 44.45n {vdd})
-Xt1   clk qn_t1   q_t1   rb_t1   0 0 vpwr vpwr q_t1   qn_t1   gums_wddlff_1
-Xt2   clk qn_t2   q_t2   rb_t2   0 0 vpwr vpwr q_t2   qn_t2   gums_wddlff_1
-Xx0   clk qn_x0   q_x0   rb_x0   0 0 vpwr vpwr q_x0   qn_x0   gums_wddlff_1
-Xx20  clk qn_x20  q_x20  rb_x20  0 0 vpwr vpwr q_x20  qn_x20  gums_wddlff_1
-Xx40  clk qn_x40  q_x40  rb_x40  0 0 vpwr vpwr q_x40  qn_x40  gums_wddlff_1
-Xx360 clk qn_x360 q_x360 rb_x360 0 0 vpwr vpwr q_x360 qn_x360 gums_wddlff_1
-Xx600 clk qn_x600 q_x600 rb_x600 0 0 vpwr vpwr q_x600 qn_x600 gums_wddlff_1
+Vrb_x750 rb_x750 0 pwl(0 0 44.25n 0 44.30n {vdd})
+Vrb_x900 rb_x900 0 pwl(0 0 44.10n 0 44.15n {vdd})
+Xt1   clk qn_t1   q_t1   rb_t1   0 vpwr q_t1   qn_t1   gums_wddlff_1
+Xt2   clk qn_t2   q_t2   rb_t2   0 vpwr q_t2   qn_t2   gums_wddlff_1
+Xx0   clk qn_x0   q_x0   rb_x0   0 vpwr q_x0   qn_x0   gums_wddlff_1
+Xx20  clk qn_x20  q_x20  rb_x20  0 vpwr q_x20  qn_x20  gums_wddlff_1
+Xx40  clk qn_x40  q_x40  rb_x40  0 vpwr q_x40  qn_x40  gums_wddlff_1
+Xx750 clk qn_x750 q_x750 rb_x750 0 vpwr q_x750 qn_x750 gums_wddlff_1
+Xx900 clk qn_x900 q_x900 rb_x900 0 vpwr q_x900 qn_x900 gums_wddlff_1
 Cq_t1    q_t1    0 5f
 Cqn_t1   qn_t1   0 5f
 Cq_t2    q_t2    0 5f
@@ -57,10 +57,10 @@ Cq_x20   q_x20   0 5f
 Cqn_x20  qn_x20  0 5f
 Cq_x40   q_x40   0 5f
 Cqn_x40  qn_x40  0 5f
-Cq_x360  q_x360  0 5f
-Cqn_x360 qn_x360 0 5f
-Cq_x600  q_x600  0 5f
-Cqn_x600 qn_x600 0 5f
+Cq_x750  q_x750  0 5f
+Cqn_x750 qn_x750 0 5f
+Cq_x900  q_x900  0 5f
+Cqn_x900 qn_x900 0 5f
 
 * Supply current in reset
 * Both cells are held in reset from the start, each on a supply of its own.
@@ -69,12 +69,12 @@ Cqn_x600 qn_x600 0 5f
 Vpwr_r  vpwr_r  0 {vdd}
 Vd_r    d_r     0 pulse(0 {vdd} 10.5n 50p 50p 4.95n 20n)
 Vdn_r   dn_r    0 pulse(0 {vdd} 20.5n 50p 50p 4.95n 20n)
-Xr clk d_r dn_r 0 0 0 vpwr_r vpwr_r q_r qn_r gums_wddlff_1
+Xr clk d_r dn_r 0 0 vpwr_r q_r qn_r gums_wddlff_1
 Cq_r  q_r  0 5f
 Cqn_r qn_r 0 5f
 Vpwr_s  vpwr_s  0 {vdd}
 Vclk_s  clk_s   0 {vdd}
-Xs clk_s 0 0 0 0 0 vpwr_s vpwr_s q_s qn_s gums_wddlff_1
+Xs clk_s 0 0 0 0 vpwr_s q_s qn_s gums_wddlff_1
 Cq_s  q_s  0 5f
 Cqn_s qn_s 0 5f
 
