@@ -14,8 +14,9 @@ eight findings. A second review of the plan gave five further cases, all of
 which concern the dual-rail register gums_wddlff. Case W3 changed the reset of
 that register, and a review of the reset change gave three more cases. A
 schematic prototype of the register then gave three findings against the
-specification. This record keeps every finding with the fix adopted and the
-test or sign-off run that covers it.
+specification, and drawing it gave two findings of the layout. This record
+keeps every finding with the fix adopted and the test or sign-off run that
+covers it.
 
 
 1. Findings of the Plan Review
@@ -314,3 +315,44 @@ is drawn, and the figures it affects stay open in signoff/pending.
      - the schematic run of scripts/wddlff_schematic.tcl, and the pending
        rows gums:spec:discharge_wddlff_1 (over the inner nodes) and
        gums:spec:spread_wddlff_1
+
+
+5. Findings of the Layout
+=========================
+
+Drawing gums_wddlff_1 and simulating its extracted netlist raised the two
+findings below. Each changed the circuit or the template of the cell, as
+doc/wddlff.rst, Section 3.3, lists.
+
+.. list-table:: Findings L1 and L2
+   :header-rows: 1
+   :widths: 5 30 25 15 25
+
+   * - Id
+     - Finding
+     - Rule adopted
+     - Status
+     - Covered by
+   * - L1
+     - The register is about 64 um wide. Placed between two kit tap cells,
+       its diffusion from 15 um to 49 um lies farther than 15 um from any
+       tap, which the kit's rules LU.2 and LU.3 forbid, and the template of
+       Architecture and Specification, Section 3, allows no tap inside a
+       cell.
+     - A cell wider than two tap reaches carries its own taps, tied to VGND
+       and VPWR, and has no VNB or VPB port. The implant bands along its
+       edges stay whole over the taps.
+     - met for gums_wddlff_1; a block with tap cells at a fixed pitch must
+       keep them out of the cell's span
+     - the drc and abutment checks of `signoff run`, and the pending row
+       cell:gums_wddlff_1:row_taps
+   * - L2
+     - In the extracted cell, CK and P0B carry 15 fF and 9 fF of wiring
+       across the cell. P0B then fell too slowly, within a P0 of five
+       inverter delays, to turn off the slave NAND's nfet stack, and the
+       slave kept its 1 at tt.
+     - CK has two inverters and P0B two pull-down stacks, and function is
+       checked on the extracted netlist.
+     - met at tt and ss
+     - tests/wddlff.test and benches/rails.tcl on the netlist of `signoff
+       extract`

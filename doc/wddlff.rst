@@ -14,10 +14,11 @@ does not depend on the data. The register it replaces is built from two
 sky130_fd_sc_hd__dfrtp_1 flops and two sky130_fd_sc_hd__and2b_1 gates (68
 devices, 65.06 um2).
 
-The circuit of gums_wddlff_1 exists as its device table (gums::wddlff_table in
-gums/netlist.tcl) and the CDL written from it (cdl/gums_wddlff_1.cdl). Its
-layout is not drawn yet (Section 8), so every figure below comes from the
-schematic.
+gums_wddlff_1 is built from its device table (gums::wddlff_table in
+gums/netlist.tcl), from which its CDL (cdl/gums_wddlff_1.cdl) is written, and
+from its floorplan and wiring (gums/wddlff.tcl), which Magic draws (Section
+8). It passes the sign-off's drc, abutment, lvs, pex, lef and original
+checks. Its Liberty and Verilog models are not built yet.
 
 
 1. Ports
@@ -43,9 +44,10 @@ ports.
    * - RESET_B
      - input
      - Asynchronous reset, active low.
-   * - VGND, VNB, VPB, VPWR
+   * - VGND, VPWR
      - supply
-     - Ground, substrate, n-well and power.
+     - Ground and power. The cell ties its wells to them through its own
+       taps (Section 8), so it has no VNB or VPB port.
    * - Q, Q_N
      - output
      - True and false outputs. Spacer during precharge, the captured pair
@@ -75,7 +77,7 @@ listed below.
    * - P0, CK rising to CKD1 rising
      - closed, holds the captured bit
      - discharged through P0B
-     - spacer, forced by CKQ
+     - spacer, forced by CKQ_r
    * - P1, CKD1 rising to CKD3 rising
      - closed, held by its keeper
      - loaded from x_r = m_r AND CKD1 AND CK
@@ -97,8 +99,9 @@ every cycle, whatever the data.
 3. Circuit
 ==========
 
-The cell has 90 devices: 36 in the clock column and 27 in each half. The
-prototype of the plan needed about 100.
+The cell has 106 devices: 44 in the clock column and 31 in each half. The
+prototype of the plan needed about 100. The circuit of the first schematic
+had 90, and the layout added 16 (Section 3.3).
 
 3.1 Clock column
 ----------------
@@ -115,21 +118,19 @@ a chain of inverters, listed below with their place in the chain.
    * - Net
      - Inverters after CK
      - Use
-   * - CKQ
-     - 2
-     - spacer of the output stage
    * - CKD1B, CKD1
-     - 3, 4
+     - 5, 6
      - end of P0, start of P1
    * - CKD2B, CKD2
-     - 5, 6
+     - 7, 8
      - points of the chain only
    * - CKD3B, CKD3
-     - 11, 12
+     - 13, 14
      - master clear, end of P1
 
-P0B = NAND(CK, CKD1B) is low from CK rising until CKD1B falls, one inverter
-before CKD1 rises.
+CK is driven by two inverters in parallel. P0B = NAND(CK, CKD1B) is low from
+CK rising until CKD1B falls, one inverter before CKD1 rises, and two nfet
+stacks in parallel pull it down.
 
 3.2 One rail
 ------------
@@ -154,9 +155,11 @@ stages are listed below.
        sb_r low
    * - reset
      - an nfet gated by RS on s_r; a stack gated by RSB and CKD1 on sb_r
+   * - output clock
+     - CKQ_r, two inverters after CK
    * - output
-     - Q_r = NOR(sb_r, CKQ), with CKQ at the rail end of the pfet stack and
-       an nfet gated by CKQ that clears the inner node of that stack
+     - Q_r = NOR(sb_r, CKQ_r), with CKQ_r at the rail end of the pfet stack
+       and an nfet gated by CKQ_r that clears the inner node of that stack
 
 The true half has RS = RST and RSB = VGND, the false half RS = VGND and
 RSB = RST, so each half carries a dummy copy of the other half's reset device
@@ -199,6 +202,32 @@ gums_wddlff_1 and the reason for each are listed below.
        evaluation that showed (1,0).
    * - Reset device gated by CKD1 in both halves
      - The dummy stack of the true half keeps the halves identical.
+   * - Output clock CKQ_r made in each half
+     - With one CKQ in the column, six clock nets had to cross the column to
+       reach both halves, one on each met1 track, and CLK and RESET_B had no
+       track left for their access points. With a pair of inverters in each
+       half, five nets cross and track R2 stays free in the column.
+   * - CKD1B five inverters after CK, not three
+     - The column's chain no longer drives the two output stages, so its
+       first stages are faster. With CKD1B three inverters after CK, P0B
+       stayed above 0.4 V in the function deck at tt and the slave was not
+       cleared. Two more inverters restore P0 to the length it had.
+   * - Two CK inverters and two P0B pull-down stacks
+     - CK crosses the whole cell with 15 fF of wiring and P0B with 9 fF. With
+       one of each, the extracted cell left P0B too high for too short a
+       time at tt to clear the slave, and Q and Q_N were both 1 in the second
+       evaluation.
+   * - RST inverter of 0.60 and 0.77 um
+     - RST carries 8 fF of wiring to both reset ties. With the chain's
+       0.42 um inverter, the extracted cell at ss showed the spacer only
+       1.3 ns after RESET_B fell.
+   * - Taps inside the cell, no VNB or VPB port
+     - The cell is wider than two tap reaches of 15 um (rules LU.2 and LU.3),
+       so placed between two kit tap cells it leaves its middle uncovered.
+       Its own taps tie the wells to VGND and VPWR, as in the kit's tap
+       cell, which has no VNB or VPB port either. This departs from the
+       template rule of Architecture and Specification, Section 3, which
+       allows no tap inside a cell.
 
 
 4. Rules of the Schematic Prototype
@@ -215,7 +244,7 @@ Schematic Prototype) are kept as follows.
 - P3: the clocked device of every stack sits at the rail end (clear stack,
   load gate, slave NAND, reset stack, output pfet stack), and the inner node
   of the output pfet stack, which kept its level while a bit repeated, is
-  cleared by an nfet gated by CKQ.
+  cleared by an nfet gated by CKQ_r.
 
 scripts/wddlff_schematic.tcl checks these rules on the schematic written from
 the device table, with 0.5 fF from every internal node to VGND in place of
@@ -236,27 +265,27 @@ the device table of this release.
      - 0
      - 0
    * - Supply charge per cycle
-     - 121.30 fC
-     - 136.99 fC
+     - 151.30 fC
+     - 171.24 fC
    * - Charge spread, (max - min) / max
      - 0.003 %
-     - 0.004 %
+     - 0.001 %
    * - P1: CKD1 rising to x_r rising, least
-     - 249.8 ps
-     - 139.6 ps
+     - 249.6 ps
+     - 139.4 ps
    * - P0B rising to x_r rising, least
-     - 227.2 ps
-     - 127.1 ps
+     - 160.1 ps
+     - 84.9 ps
    * - P2: loading slave rail at CKD3 rising, least
-     - 98.9 %
+     - 99.0 %
      - 98.4 %
    * - Highest rail at a spacer interval
      - 0.06 %
-     - 0.05 %
+     - 0.03 %
 
-These are schematic figures. The spread, discharge and skew rows of the
-specification are measured on the extracted netlist, and they stay open in
-signoff/pending until the cell is drawn.
+These are schematic figures of the 106-device table. The spread and
+discharge rows of the specification are measured on the extracted netlist by
+a charge bench that is not built yet, so they stay open in signoff/pending.
 
 
 5. Reset
@@ -285,11 +314,13 @@ release presents a valid 0. The outputs during reset are listed below.
 
 A release while CLK is high changes nothing until CLK falls. A release during
 evaluation ends a precharge that RESET_B started, and the first evaluation
-shows (0,1). A release a few hundred picoseconds before CLK rises lets CK fall
-for long enough for P0 to clear the slave but not for the master to take the
-data, and a register with feedback then stores the spacer. The Liberty
-recovery check of RESET_B against the rising edge of CLK covers this, and
-tests/wddlff.test keeps such a release as a listed miss until then.
+shows (0,1). A release 420 to 1110 ps before CLK rises at tt, or from 720 ps
+to at least 1200 ps at ss, lets CK fall for long enough for P0 to clear the
+slave but not for the master to take the data, and a register with feedback
+then stores the spacer. These windows were found on the extracted netlist by
+releasing toggles 60 to 1200 ps before the edge in steps of 30 ps. The
+Liberty recovery check of RESET_B against the rising edge of CLK covers this,
+and tests/wddlff.test keeps such a release as a listed miss until then.
 
 
 6. Timing Checks
@@ -336,20 +367,156 @@ s_r rails that carry the 1 at the instant the slave closes (CKD3 rising).
 8. Layout
 =========
 
-The layout is not drawn yet. A first floorplan placed the false half as the
-mirror image of the true half about the centre line, each half ordered from
-the centre outward as reset devices, slave, master and pass gate, then the
-output stage with Q at the cell edge, and the clock column in between as
-inverter pairs and single inverters. The cell came to about 55 um, some
-150 um2 or 2.3 times the kit pair. A maze router on the li1 lanes and met1
-tracks of the cell, with every shape kept at the kit's spacing from every
-other net, routed one half with no crossing at one floorplan but not after
-the pins moved it by 1.6 um, and never routed the clock column.
+gums/wddlff.tcl draws one rail as a row of gate columns between diffusion
+contact columns, in u, the distance from the edge of the clock column, and
+places it twice: the true rail to the left of the column and the false rail
+mirrored to its right. The column holds the clock and reset devices and sits
+on the vertical centre line. Only the column and the pin names differ
+between the halves. The rail is ordered from the column outward as listed
+below.
 
-The clock column is the bound. CK, CKQ, CKD1, CKD3, P0B and RST must all
-cross it to reach both halves, on six met1 tracks, while every inverter
-output blocks the li1 lanes at its column and the reset ties of the two
-halves arrive on opposite levels. Two changes lower that demand: an inverter
-pair in each half that makes CKQ from CK, which leaves five nets to cross,
-and poly straps that carry each chain input past the output of the stage
-before it.
+.. list-table:: Floorplan of one rail, from the column outward
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Devices
+   * - reset and slave
+     - reset stack (RSB, CKD1) and reset nfet (RS), inverter s_r, slave
+       NAND, load nfet
+   * - load gate
+     - NAND3 and inverter x_r
+   * - master
+     - keeper over the clear stack, pass pfet over the clear stack's CK
+       device; D_r at the pass pfet
+   * - output
+     - output clock pair, output NOR and the nfet on its inner node; Q_r at
+       the contact next to the cell edge
+
+The column runs from the RESET_B inverter and the NOR that makes CKB, through
+the two CK inverters and the chain, to CKD3. Two breaks of the chain hold a
+tap column each (a ptap to VGND and an ntap to VPWR), so that no diffusion of
+the cell is 15 um or more from a tap when the cell sits between two kit tap
+cells. The implant bands along the cell edges stay whole over the taps, as
+in the kit's tap cell.
+
+The wiring uses li1 in three lanes of the channel between the n and p rows
+(y = 0.97, 1.35 and 1.70 um) and met1 only on the router's tracks
+(y = 0.17 + 0.34k). Its met1 tracks are listed below.
+
+.. list-table:: met1 tracks
+   :header-rows: 1
+   :widths: 12 10 39 39
+
+   * - Track
+     - y (um)
+     - Clock column
+     - Rail
+   * - R0
+     - 0.51
+     - RST, to the reset ties at both edges
+     - sb_r, from the reset stack to the output NOR
+   * - R1
+     - 0.85
+     - CKD3
+     - CKD3, to the clear stack
+   * - R2
+     - 1.19
+     - free for the access points of CLK and RESET_B; CKD1B from the chain
+       to the P0B NAND and the CKD1 inverter
+     - s_r and x_r, each over a few columns
+   * - R3
+     - 1.53
+     - CKD1
+     - CKD1, then m_r, then CKQ_r
+   * - R4
+     - 1.87
+     - P0B
+     - P0B, then xb_r
+   * - R5
+     - 2.21
+     - CK
+     - CK, to the output clock pair
+
+RS and RSB leave each rail on lanes L and H. At the left edge of the column
+RS meets RST on R0 and RSB runs down to VGND; at the right edge it is the
+other way round. CKB reaches the second CK inverter through a poly strap
+under the n row.
+
+Every pin is on li1 and offers two on-track access points or more, which
+tests/generator.test counts from the LEF. The start of the column, its last
+break and the break before the output clock pair are set so that D and Q,
+their mirror images D_N and Q_N, and CLK and RESET_B all fall on the li1 x
+grid. The access points of the built cell are listed below.
+
+.. list-table:: Access points of gums_wddlff_1 (x, y in um)
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin
+     - Points
+   * - CLK
+     - (20.01, 1.19), (20.47, 1.19)
+   * - RESET_B
+     - (19.09, 1.19), (19.55, 1.19)
+   * - D, D_N
+     - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 58.19
+   * - Q, Q_N
+     - (1.15, 0.85), (1.15, 1.19); mirrored at x = 63.25
+
+The cell is 64.40 um (140 sites) wide, 175.17 um2, 2.69 times the area of the
+kit pair (figures gums_wddlff_1.area_um2 and area_ratio_wddlff_1 of `signoff
+run`). met1 covers 28.79 % of the area between the rails
+(scripts/met1_share.py on build/gds/gums_wddlff_1.gds), against 11.80 % for
+the kit's dfrtp_1 and 23.90 % for gums_dffr_1 by the same script. Most of it
+is the five clock tracks that cross the 29.86 um column and run on into the
+rails. The clock nets that cross the whole cell carry
+the most wiring in the extracted netlist: CK 16.41 fF, CKD3 11.02 fF, CKD1
+10.76 fF, P0B 9.89 fF and RST 8.73 fF.
+
+The rails figures of benches/rails.tcl on the netlist of `signoff extract`
+are listed below. Q and Q_N see the same wiring, because the halves are
+mirror images, which tests/generator.test checks layer by layer on the GDS.
+
+.. list-table:: Rails figures of gums_wddlff_1, 5 fF on Q and Q_N
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - Limit
+   * - CLK falling to Q rising, to Q_N rising
+     - 593.168 ps, 593.169 ps
+     - 926.528 ps, 926.528 ps
+     -
+   * - CLK rising to Q falling, to Q_N falling
+     - 417.733 ps, 417.733 ps
+     - 666.970 ps, 666.971 ps
+     -
+   * - skew_eval_ps
+     - 0.000
+     - 0.000
+     - 2
+   * - skew_pre_ps
+     - 0.000
+     - 0.001
+     - 2
+   * - Wiring of Q and of Q_N
+     - 0.4582 fF, 0.4582 fF
+     - 0.4582 fF, 0.4582 fF
+     -
+   * - cap_mismatch_pct
+     - 0.0000
+     - 0.0000
+     - 1
+
+These figures come from the bench rails_wddlff_1 of `signoff run
+signoff/gums.toml`. The load slope of Q at tt is 18.31 ps/fF between 5 and
+7 fF, and 2 fF more on Q_N alone moves the signed skew_eval by -36.63 ps,
+as tests/rails.test checks. The planted fault rail_detour (2 um of met1 on
+Q only) raises cap_mismatch_pct to 61.9 %.
+
+The clock-to-Q delays are long, because CK, the output clocks and the chain
+drive their wiring with small inverters. Sizing them for the extracted cell
+belongs to the clock-to-Q bench of the cell, which is not built yet.

@@ -7,7 +7,7 @@ One source tree gives the layout, CDL, LEF, Verilog, Liberty characterised with 
 ## 1. Cells
 
 The cells of the first release are listed below with the nearest cell of sky130_fd_sc_hd and its area.
-Only gums_dffr_1 is drawn so far, and gums_wddlff_1 exists as a schematic.
+gums_dffr_1 and gums_wddlff_1 are drawn so far.
 
 | Cell | Function | Kit neighbour | Kit area (um2) | Drawn |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ Only gums_dffr_1 is drawn so far, and gums_wddlff_1 exists as a schematic.
 | gums_dffrs_1 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_2 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_4 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
-| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no; schematic of 90 devices |
+| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | yes, 140 sites, 175.17 um2 |
 | gums_wddlff_2 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no |
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
@@ -28,9 +28,10 @@ The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 ar
 gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
 Its datasheet is doc/datasheets/gums_dffr_1.md.
 
-gums_wddlff_1 exists as its device table (gums/netlist.tcl) and the CDL written from it (cdl/gums_wddlff_1.cdl), 90 devices against the 68 of the kit pair.
-Its circuit and the schematic figures that check the rules of the plan's prototype are in doc/wddlff.rst.
-Its layout is not drawn yet, so it is not in signoff/gums.toml, its area against the kit pair (65.06 um2) is not known, and tests/wddlff.test and benches/rails.tcl run on the schematic or a stand-in until it is.
+gums_wddlff_1 has 106 devices against the 68 of the kit pair.
+It is 64.40 um (140 sites) wide, 2.69 times the area of the kit pair (65.06 um2), as reported by `signoff run signoff/gums.toml` (figure gums_wddlff_1.area_um2).
+It carries its own taps, because it is wider than two tap reaches of 15 um, so its wells are tied to VGND and VPWR inside and it has no VNB or VPB port.
+Its circuit, floorplan and figures are in doc/wddlff.rst; its Liberty and Verilog models are not built yet.
 
 ## 2. Layout
 
@@ -51,8 +52,8 @@ The met1 jumpers of nets that are not pins (MB on track MN, p2 on track MP) are 
 
 Pins are on li1.
 Every pin offers at least two on-track access points, where an mcon fits in the pin's li1 at a crossing of the li1 x grid (0.23 + 0.46i) and a met1 track (y = 0.17 + 0.34k), and a met1 pad of 0.29 by 0.23 um in either direction keeps 0.14 um from every met1 shape of another net.
-RESET_B also carries met1 of its own on track MP, which holds further access points.
-The access points of gums_dffr_1, as counted from its LEF by the generator test, are listed below.
+In gums_dffr_1, RESET_B also carries met1 of its own on track MP, which holds further access points.
+The access points of gums_dffr_1, as counted from its LEF by the generator test, are listed below; those of gums_wddlff_1 are in doc/wddlff.rst, Section 8.
 
 | Pin | Access points (x, y in um) |
 |---|---|
@@ -61,7 +62,16 @@ The access points of gums_dffr_1, as counted from its LEF by the generator test,
 | RESET_B | twelve on track MP from x 5.29 to 10.35, and (10.81, 1.87) |
 | Q | (13.57, 1.19), (13.57, 1.53) |
 
-The wiring of a family is written in its own procedure (gums/dff.tcl), apart from the device table that the CDL is written from.
+gums_wddlff_1 is drawn by gums/wddlff.tcl as one rail placed twice, mirrored about a clock column on the centre line, and its met1 runs only on the router's tracks (doc/wddlff.rst, Section 8).
+scripts/met1_share.py gives the share of the area between the rails that met1 covers, listed below for the drawn cells and the kit's dfrtp_1.
+
+| Cell | met1 share |
+|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | 11.80 % |
+| gums_dffr_1 | 23.90 % |
+| gums_wddlff_1 | 28.79 % |
+
+The wiring of a family is written in its own procedure (gums/dff.tcl, gums/wddlff.tcl), apart from the device table that the CDL is written from.
 The two descriptions share the device names, types and widths, which the layout reads from the table to place each device, and nothing else.
 Every net, the column order and the split gates (columns whose n and p gates differ) are named by the floorplan itself, so LVS compares two independent descriptions of the connectivity.
 
@@ -160,13 +170,13 @@ Those marked planned do not exist yet.
 | Folder | Contents |
 |---|---|
 | gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader and SPICE port reader shared by the scripts, char/ and benches/ |
-| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic run of the dual-rail register) |
+| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic run of the dual-rail register), met1_share.py (met1 share between the rails) |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
 | benches/ | specification benches and their measurement procedures |
 | block/ | planned: proof block, its kit-pair variant and the block study |
 | signoff/ | gums.toml, gums.limits.toml, pending |
-| tests/ | test suites, runner (all.tcl), misses.txt, cases/; planned: fixtures/, faults/ |
+| tests/ | test suites, runner (all.tcl), misses.txt, cases/, faults/ (patches of planted faults); planned: fixtures/ |
 | doc/ | design review record, datasheets/ |
 
 ## 8. Build Times
