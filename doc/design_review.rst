@@ -334,8 +334,8 @@ doc/wddlff.rst, Section 3.3, lists.
      - Status
      - Covered by
    * - L1
-     - The register is about 64 um wide. Placed between two kit tap cells,
-       its diffusion from 15 um to 49 um lies farther than 15 um from any
+     - The register is about 61 um wide. Placed between two kit tap cells,
+       its diffusion from 15 um to 46 um lies farther than 15 um from any
        tap, which the kit's rules LU.2 and LU.3 forbid, and the template of
        Architecture and Specification, Section 3, allows no tap inside a
        cell.

@@ -213,7 +213,7 @@ gums_wddlff_1 and the reason for each are listed below.
        stayed above 0.4 V in the function deck at tt and the slave was not
        cleared. Two more inverters restore P0 to the length it had.
    * - Two CK inverters and two P0B pull-down stacks
-     - CK crosses the whole cell with 15 fF of wiring and P0B with 9 fF. With
+     - CK crosses the whole cell with 16 fF of wiring and P0B with 9 fF. With
        one of each, the extracted cell left P0B too high for too short a
        time at tt to clear the slave, and Q and Q_N were both 1 in the second
        evaluation.
@@ -314,7 +314,7 @@ release presents a valid 0. The outputs during reset are listed below.
 
 A release while CLK is high changes nothing until CLK falls. A release during
 evaluation ends a precharge that RESET_B started, and the first evaluation
-shows (0,1). A release 420 to 1110 ps before CLK rises at tt, or from 720 ps
+shows (0,1). A release 450 to 1170 ps before CLK rises at tt, or from 690 ps
 to at least 1200 ps at ss, lets CK fall for long enough for P0 to clear the
 slave but not for the master to take the data, and a register with feedback
 then stores the spacer. These windows were found on the extracted netlist by
@@ -394,7 +394,9 @@ below.
        the contact next to the cell edge
 
 The column runs from the RESET_B inverter and the NOR that makes CKB, through
-the two CK inverters and the chain, to CKD3. Two breaks of the chain hold a
+the two CK inverters and the chain, to CKD3. Most chain stages are drawn in
+pairs that share a supply contact, and the first gate of a pair takes its
+input on R2 across the pair's first output. Two breaks of the chain hold a
 tap column each (a ptap to VGND and an ntap to VPWR), so that no diffusion of
 the cell is 15 um or more from a tap when the cell sits between two kit tap
 cells. The implant bands along the cell edges stay whole over the taps, as
@@ -422,8 +424,9 @@ The wiring uses li1 in three lanes of the channel between the n and p rows
      - CKD3, to the clear stack
    * - R2
      - 1.19
-     - free for the access points of CLK and RESET_B; CKD1B from the chain
-       to the P0B NAND and the CKD1 inverter
+     - free for the access points of CLK and RESET_B; CKB to the second CK
+       inverter, the inputs of the chain pairs, and CKD1B to the P0B NAND
+       and the CKD1 inverter
      - s_r and x_r, each over a few columns
    * - R3
      - 1.53
@@ -460,19 +463,19 @@ grid. The access points of the built cell are listed below.
    * - RESET_B
      - (19.09, 1.19), (19.55, 1.19)
    * - D, D_N
-     - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 58.19
+     - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 54.97
    * - Q, Q_N
-     - (1.15, 0.85), (1.15, 1.19); mirrored at x = 63.25
+     - (1.15, 0.85), (1.15, 1.19); mirrored at x = 60.03
 
-The cell is 64.40 um (140 sites) wide, 175.17 um2, 2.69 times the area of the
+The cell is 61.18 um (133 sites) wide, 166.41 um2, 2.56 times the area of the
 kit pair (figures gums_wddlff_1.area_um2 and area_ratio_wddlff_1 of `signoff
-run`). met1 covers 28.79 % of the area between the rails
+run`). met1 covers 29.59 % of the area between the rails
 (scripts/met1_share.py on build/gds/gums_wddlff_1.gds), against 11.80 % for
 the kit's dfrtp_1 and 23.90 % for gums_dffr_1 by the same script. Most of it
-is the five clock tracks that cross the 29.86 um column and run on into the
+is the five clock tracks that cross the 26.64 um column and run on into the
 rails. The clock nets that cross the whole cell carry
-the most wiring in the extracted netlist: CK 16.41 fF, CKD3 11.02 fF, CKD1
-10.76 fF, P0B 9.89 fF and RST 8.73 fF.
+the most wiring in the extracted netlist: CK 15.67 fF, CKD3 10.66 fF, CKD1
+10.40 fF, P0B 9.26 fF and RST 7.99 fF.
 
 The rails figures of benches/rails.tcl on the netlist of `signoff extract`
 are listed below. Q and Q_N see the same wiring, because the halves are

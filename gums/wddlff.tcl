@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # wddlff.tcl    Floorplan and wiring of the dual-rail register
 # ----------------------------------------------------------------------------
-# One rail is drawn by gums::wddlff::half_shapes in u, the distance from the
-# edge of the clock column, and placed twice: the true rail to the left of
-# the column and the false rail, mirrored, to its right. The clock column
+# One rail is drawn from the floorplan `half` and gums::wddlff::half_wiring
+# in u, the distance from the edge of the clock column, and placed twice:
+# the true rail to the left of the column and the false rail, mirrored, to
+# its right. The clock column
 # sits on the vertical centre line of the cell. Only the column and the pin
 # names differ between the halves.
 #
@@ -103,33 +104,37 @@ namespace eval gums::wddlff {
         g gK4 MP_ck   MN_ck   {C}
         c K5  CK    CK    0.42 0.42
         g gK5 MP_ckx  MN_ckx  {C}
-        c K6  VPWR  VGND
-        z zS0 0.56
+        c K6  VPWR  VGND  0.34 0.345
     }
     variable column_start 1.00
 
-    # Chain stages: gate devices, input net, output net
-    variable chain_front {
-        S1 MP_c1  MN_c1  CK    ckc1
-        S2 MP_c2  MN_c2  ckc1  ckc2
-        S3 MP_c3  MN_c3  ckc2  ckc3
-        S4 MP_c4  MN_c4  ckc3  ckc4
-        S5 MP_d1b MN_d1b ckc4  CKD1B
+    # Chain stages: gate devices and output net
+    variable stages {
+        S1  MP_c1  MN_c1  ckc1
+        S2  MP_c2  MN_c2  ckc2
+        S3  MP_c3  MN_c3  ckc3
+        S4  MP_c4  MN_c4  ckc4
+        S5  MP_d1b MN_d1b CKD1B
+        S6  MP_d2b MN_d2b CKD2B
+        S7  MP_d2  MN_d2  CKD2
+        S8  MP_e1  MN_e1  cke1
+        S9  MP_e2  MN_e2  cke2
+        S10 MP_e3  MN_e3  cke3
+        S11 MP_e4  MN_e4  cke4
+        S12 MP_d3b MN_d3b CKD3B
+        S13 MP_d3  MN_d3  CKD3
     }
-    variable chain_back {
-        S6  MP_d2b MN_d2b CKD1   CKD2B
-        S7  MP_d2  MN_d2  CKD2B  CKD2
-        S8  MP_e1  MN_e1  CKD2   cke1
-        S9  MP_e2  MN_e2  cke1   cke2
-        S10 MP_e3  MN_e3  cke2   cke3
-        S11 MP_e4  MN_e4  cke3   cke4
-        S12 MP_d3b MN_d3b cke4   CKD3B
-        S13 MP_d3  MN_d3  CKD3B  CKD3
-    }
+
+    # The chain in units, before and after the P0B NAND. A single stage is
+    # supply, gate, output; a pair shares its supply contact between its
+    # gates (output, gate, supply, gate, output), and its first gate takes
+    # its input on R2 across the first output. S1 uses K6 as its supply.
+    variable chain_front {{S1} {S2 S3} {S4 S5}}
+    variable chain_back  {{S6} {S7 S8} {S9 S10} {S11 S12} {S13}}
 
     # Breaks of the chain that hold a tap column, so that no diffusion of
     # the cell is 15 um or more from a tap (LU.2, LU.3), and their width
-    variable tap_slots {zS2 zS10}
+    variable tap_slots {zS3 zS10}
     variable tap_slot 1.00
 
     # The break whose width the pin alignment sets
@@ -169,25 +174,61 @@ proc gums::wddlff::column_entries {} {
     variable chain_back
     variable column_nand
     set entries $column_head
+    lappend entries {*}[gums::wddlff::chain_entries $chain_front 1]
+    lappend entries {*}$column_nand
+    lappend entries {*}[gums::wddlff::chain_entries $chain_back 0]
+    return $entries
+}
+
+# Entries of a list of chain units. With SHARED the first stage takes the
+# last contact before it as its supply. No break follows the last unit of
+# the column.
+proc gums::wddlff::chain_entries {units shared} {
+    variable stages
     variable tap_slots
     variable tap_slot
-    foreach {stage pdev ndev in out} $chain_front {
-        lappend entries c ${stage}a VPWR VGND 0.34 0.34
-        lappend entries g g$stage $pdev $ndev [expr {$stage eq "S1" ? "H" : "C"}]
-        lappend entries c ${stage}b $out $out 0.42 0.34
-        lappend entries z z$stage [expr {"z$stage" in $tap_slots ? $tap_slot : 0.56}]
-    }
-    lappend entries {*}$column_nand
-    set last [lindex $chain_back end-4]
-    foreach {stage pdev ndev in out} $chain_back {
-        lappend entries c ${stage}a VPWR VGND 0.34 0.34
-        lappend entries g g$stage $pdev $ndev {C}
-        lappend entries c ${stage}b $out $out 0.42 0.34
-        if {$stage ne $last} {
-            lappend entries z z$stage [expr {"z$stage" in $tap_slots ? $tap_slot : 0.56}]
+    variable chain_back
+    set entries {}
+    foreach unit $units {
+        set first [lindex $unit 0]
+        set last [lindex $unit end]
+        if {[llength $unit] == 1} {
+            lassign [dict get [gums::wddlff::stage_table] $first] pdev ndev out
+            if {$shared} {
+                lappend entries g g$first $pdev $ndev {H}
+            } else {
+                lappend entries c ${first}a VPWR VGND 0.34 0.34 g g$first $pdev $ndev {C}
+            }
+            lappend entries c ${first}b $out $out 0.42 0.34
+        } else {
+            lassign [dict get [gums::wddlff::stage_table] $first] pa na outa
+            lassign [dict get [gums::wddlff::stage_table] $last] pb nb outb
+            lappend entries c ${first}o $outa $outa 0.34 0.42 g g$first $pa $na {L} \
+                c ${first}s VPWR VGND 0.34 0.34 g g$last $pb $nb {H} \
+                c ${last}o $outb $outb 0.42 0.34
+        }
+        set shared 0
+        if {$unit ne [lindex $chain_back end]} {
+            lappend entries z z$last [expr {"z$last" in $tap_slots ? $tap_slot : 0.56}]
         }
     }
     return $entries
+}
+
+# Stage name to {pdev ndev output}
+proc gums::wddlff::stage_table {} {
+    variable stages
+    set table {}
+    foreach {stage pdev ndev out} $stages {
+        dict set table $stage [list $pdev $ndev $out]
+    }
+    return $table
+}
+
+# The output contact of a chain unit
+proc gums::wddlff::unit_output {unit} {
+    if {[llength $unit] == 1} { return [lindex $unit 0]b }
+    return [lindex $unit end]o
 }
 
 # Splits a plan into a list of entries, each a list of its fields.
@@ -276,7 +317,6 @@ proc gums::wddlff::row_device {entry type} {
 # Contacts, diffusion fill, gate poly and pads of a floorplan. WIDTH_OF
 # turns a device name into its width.
 proc gums::wddlff::plan_shapes {entries at width_of} {
-    variable lane
     set shapes {}
     set devices {}
     set count [llength $entries]
@@ -454,20 +494,15 @@ proc gums::wddlff::li_h {l x0 x1} {
                              [expr {max($x0, $x1) + 0.085}] [expr {$y + 0.085}]]]
 }
 
-# mcon on a row at x, with li1 under it and a met1 pad of 0.29 by 0.23
-# centred (c) or reaching 0.175 um to the left (l) or right (r)
-proc gums::wddlff::via {x r {offset c}} {
+# mcon on a row at x, with li1 under it and a met1 pad of 0.29 by 0.23 um.
+# The pad is long in x, so pads on neighbouring rows need 0.43 um between
+# their centres; met1.5 allows no shorter pad.
+proc gums::wddlff::via {x r} {
     set y [gums::wddlff::y_of $r]
-    switch -- $offset {
-        c { set a 0.145; set b 0.145 }
-        l { set a 0.175; set b 0.115 }
-        r { set a 0.115; set b 0.175 }
-        default { error "gums: via offset '$offset'" }
-    }
     return [list \
         [list mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]] \
         [list locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]] \
-        [list metal1 [expr {$x - $a}] [expr {$y - 0.115}] [expr {$x + $b}] [expr {$y + 0.115}]]]
+        [list metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]]]
 }
 
 # met1 along a row, 0.14 um wide, from x0 to x1 (the via pads cover the ends)
@@ -579,7 +614,6 @@ proc gums::wddlff::half_wiring {cell at} {
 # Pin pieces of a half in u: DATA and OUT
 proc gums::wddlff::half_pins {at} {
     set p042 [gums::wddlff::contact_edge p 0.42]
-    set n042 [gums::wddlff::contact_edge n 0.42]
     set C2 [dict get $at C2]
     set E3 [dict get $at E3]
     return [list \
@@ -601,8 +635,7 @@ proc gums::wddlff::column_plan {slots {start ""}} {
 proc gums::wddlff::column_width {at} {
     variable column_end
     variable chain_back
-    set last [lindex $chain_back end-4]
-    return [expr {[dict get $at ${last}b] + $column_end}]
+    return [expr {[dict get $at [gums::wddlff::unit_output [lindex $chain_back end]]] + $column_end}]
 }
 
 proc gums::wddlff::column_wiring {cell at cw} {
@@ -646,17 +679,10 @@ proc gums::wddlff::column_wiring {cell at cw} {
     lappend s {*}[gums::wddlff::li_v $gN3 H R5] {*}[gums::wddlff::via $gN3 R5]
     lappend s {*}[gums::wddlff::m1 R5 0 $cw]
 
-    # Chain links on lane C, each from a stage output to the next gate
-    set previous ""
-    foreach {stage pdev ndev in out} $chain_front {
-        if {$previous ne ""} {
-            lappend s {*}[gums::wddlff::li_h C [dict get $at $previous] [dict get $at g$stage]]
-        }
-        lappend s {*}[gums::wddlff::stripe [dict get $at ${stage}b] [{*}$w $ndev] [{*}$w $pdev]]
-        set previous ${stage}b
-    }
+    lappend s {*}[gums::wddlff::chain_wiring $cell $at $chain_front ""]
 
     # CKD1B on R2 to the NAND and the CKD1 inverter
+    set S5b $S5o
     lappend s {*}[gums::wddlff::via $S5b R2]
     lappend s {*}[gums::wddlff::li_v $gN1 C R2] {*}[gums::wddlff::via $gN1 R2]
     lappend s {*}[gums::wddlff::li_v $gN2 C R2] {*}[gums::wddlff::via $gN2 R2]
@@ -675,17 +701,46 @@ proc gums::wddlff::column_wiring {cell at cw} {
     lappend s {*}[gums::wddlff::stripe $D1o [{*}$w MN_d1] [{*}$w MP_d1]] {*}[gums::wddlff::via $D1o R3]
     lappend s {*}[gums::wddlff::m1 R3 0 $cw]
 
-    set previous D1o
-    foreach {stage pdev ndev in out} $chain_back {
-        set x [dict get $at $previous]
-        lappend s {*}[gums::wddlff::li_h C $x [dict get $at g$stage]]
-        lappend s {*}[gums::wddlff::stripe [dict get $at ${stage}b] [{*}$w $ndev] [{*}$w $pdev]]
-        set previous ${stage}b
-    }
+    lappend s {*}[gums::wddlff::chain_wiring $cell $at $chain_back D1o]
 
     # CKD3 on R1
-    lappend s {*}[gums::wddlff::via [dict get $at $previous] R1]
+    lappend s {*}[gums::wddlff::via [dict get $at [gums::wddlff::unit_output [lindex $chain_back end]]] R1]
     lappend s {*}[gums::wddlff::m1 R1 0 $cw]
+    return $s
+}
+
+# Links and output stripes of chain units. PREVIOUS is the contact that
+# drives the first unit ("" where its input comes otherwise). A single stage
+# takes its input on lane C across its supply contact; the first gate of a
+# pair takes it on R2 across the pair's first output, and the second gate
+# takes that output on lane H.
+proc gums::wddlff::chain_wiring {cell at units previous} {
+    set w [list gums::wddlff::width_of $cell ""]
+    set table [gums::wddlff::stage_table]
+    set s {}
+    foreach unit $units {
+        if {[llength $unit] == 1} {
+            set stage [lindex $unit 0]
+            lassign [dict get $table $stage] pdev ndev
+            if {$previous ne ""} {
+                lappend s {*}[gums::wddlff::li_h C [dict get $at $previous] [dict get $at g$stage]]
+            }
+            lappend s {*}[gums::wddlff::stripe [dict get $at ${stage}b] [{*}$w $ndev] [{*}$w $pdev]]
+        } else {
+            lassign $unit first last
+            set from [dict get $at $previous]
+            set gate [dict get $at g$first]
+            lappend s {*}[gums::wddlff::via $from R2]
+            lappend s {*}[gums::wddlff::li_v $gate L R2] {*}[gums::wddlff::via $gate R2]
+            lappend s {*}[gums::wddlff::m1 R2 $from $gate]
+            foreach stage $unit {
+                lassign [dict get $table $stage] pdev ndev
+                lappend s {*}[gums::wddlff::stripe [dict get $at ${stage}o] [{*}$w $ndev] [{*}$w $pdev]]
+            }
+            lappend s {*}[gums::wddlff::li_h H [dict get $at ${first}o] [dict get $at g$last]]
+        }
+        set previous [gums::wddlff::unit_output $unit]
+    }
     return $s
 }
 

@@ -20,7 +20,7 @@ gums_dffr_1 and gums_wddlff_1 are drawn so far.
 | gums_dffrs_1 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_2 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
 | gums_dffrs_4 | D flop, set and reset | sky130_fd_sc_hd__dfbbp_1 | 32.53 | no |
-| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | yes, 140 sites, 175.17 um2 |
+| gums_wddlff_1 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | yes, 133 sites, 166.41 um2 |
 | gums_wddlff_2 | dual-rail WDDL register | two dfrtp_1 and two and2b_1 | 65.06 | no |
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
@@ -29,7 +29,7 @@ gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 site
 Its datasheet is doc/datasheets/gums_dffr_1.md.
 
 gums_wddlff_1 has 106 devices against the 68 of the kit pair.
-It is 64.40 um (140 sites) wide, 2.69 times the area of the kit pair (65.06 um2), as reported by `signoff run signoff/gums.toml` (figure gums_wddlff_1.area_um2).
+It is 61.18 um (133 sites) wide, 2.56 times the area of the kit pair (65.06 um2), as reported by `signoff run signoff/gums.toml` (figure gums_wddlff_1.area_um2).
 It carries its own taps, because it is wider than two tap reaches of 15 um, so its wells are tied to VGND and VPWR inside and it has no VNB or VPB port.
 Its circuit, floorplan and figures are in doc/wddlff.rst; its Liberty and Verilog models are not built yet.
 
@@ -69,7 +69,7 @@ scripts/met1_share.py gives the share of the area between the rails that met1 co
 |---|---|
 | sky130_fd_sc_hd__dfrtp_1 | 11.80 % |
 | gums_dffr_1 | 23.90 % |
-| gums_wddlff_1 | 28.79 % |
+| gums_wddlff_1 | 29.59 % |
 
 The wiring of a family is written in its own procedure (gums/dff.tcl, gums/wddlff.tcl), apart from the device table that the CDL is written from.
 The two descriptions share the device names, types and widths, which the layout reads from the table to place each device, and nothing else.
