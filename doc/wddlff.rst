@@ -322,6 +322,25 @@ releasing toggles 60 to 1200 ps before the edge in steps of 30 ps. The
 Liberty recovery check of RESET_B against the rising edge of CLK covers this,
 and tests/wddlff.test keeps such a release as a listed miss until then.
 
+RST gates the NOR of the clock stage, so a low RESET_B holds CK high and no
+pass device conducts into a clear stack. The supply currents of the
+extracted cell held in reset are listed below, from the function deck of
+tests/wddlff.test, which bounds the difference at 1 uA.
+
+.. list-table:: VPWR current with RESET_B low, 22 to 82 ns
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Clock
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - CLK at 100 MHz, D and D_N taking turns
+     - 3.68 nA
+     - 3.17 nA
+   * - CLK stopped high, data at the spacer
+     - -0.14 nA
+     - -0.19 nA
+
 
 6. Timing Checks
 ================
@@ -490,19 +509,19 @@ mirror images, which tests/generator.test checks layer by layer on the GDS.
      - ss_100C_1v60
      - Limit
    * - CLK falling to Q rising, to Q_N rising
-     - 593.168 ps, 593.169 ps
-     - 926.528 ps, 926.528 ps
+     - 591.214 ps, 591.214 ps
+     - 923.346 ps, 923.346 ps
      -
    * - CLK rising to Q falling, to Q_N falling
-     - 417.733 ps, 417.733 ps
-     - 666.970 ps, 666.971 ps
+     - 414.234 ps, 414.234 ps
+     - 661.418 ps, 661.419 ps
      -
    * - skew_eval_ps
      - 0.000
      - 0.000
      - 2
    * - skew_pre_ps
-     - 0.000
+     - 0.001
      - 0.001
      - 2
    * - Wiring of Q and of Q_N
@@ -515,10 +534,11 @@ mirror images, which tests/generator.test checks layer by layer on the GDS.
      - 1
 
 These figures come from the bench rails_wddlff_1 of `signoff run
-signoff/gums.toml`. The load slope of Q at tt is 18.31 ps/fF between 5 and
+signoff/gums.toml`. The load slope of Q at tt is 18.32 ps/fF between 5 and
 7 fF, and 2 fF more on Q_N alone moves the signed skew_eval by -36.63 ps,
 as tests/rails.test checks. The planted fault rail_detour (2 um of met1 on
-Q only) raises cap_mismatch_pct to 61.9 %.
+Q only) raises cap_mismatch_pct to 61.9 % in the faults check of the same
+run.
 
 The clock-to-Q delays are long, because CK, the output clocks and the chain
 drive their wiring with small inverters. Sizing them for the extracted cell

@@ -89,8 +89,8 @@ namespace eval gums::wddlff {
     variable half_start 0.30
     variable edge_margin 0.19
 
-    # Clock column, left to right, from its left edge (v = 0). The chain
-    # inverters follow the pattern supply, gate, output, break.
+    # Head of the clock column, from its left edge (v = 0): RST inverter,
+    # NOR and the two CK inverters
     variable column_head {
         c K0  RST   RST   0.34 0.42
         g gK0 MP_rst  MN_rst  {C}

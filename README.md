@@ -37,7 +37,7 @@ Its circuit, floorplan and figures are in doc/wddlff.rst; its Liberty and Verilo
 
 Each cell is a row of gate columns between diffusion contact columns, with nfets on the bottom row and hvt pfets on the top row.
 Devices are drawn by the kit's device generator (gencell) and flattened, and the generator then draws the shared diffusion contacts, gate poly and wiring itself.
-The routing resources of a cell are listed below.
+The routing resources of gums_dffr_1 are listed below.
 
 | Resource | y (um) | Use |
 |---|---|---|
@@ -63,7 +63,7 @@ The access points of gums_dffr_1, as counted from its LEF by the generator test,
 | Q | (13.57, 1.19), (13.57, 1.53) |
 
 gums_wddlff_1 is drawn by gums/wddlff.tcl as one rail placed twice, mirrored about a clock column on the centre line, and its met1 runs only on the router's tracks (doc/wddlff.rst, Section 8).
-scripts/met1_share.py gives the share of the area between the rails that met1 covers, listed below for the drawn cells and the kit's dfrtp_1.
+scripts/met1_share.py gives the share of the area between the rails that met1 covers, listed below for the GDS files that `make` writes and for dfrtp_1 in the kit's GDS.
 
 | Cell | met1 share |
 |---|---|
@@ -181,21 +181,23 @@ Those marked planned do not exist yet.
 
 ## 8. Build Times
 
-The build times below were measured on an eight-core machine of this project, from a clean build folder, with `/usr/bin/time`.
-The test and CI rows come from the fresh-clone runs of `bash .ci/run` of the dual-rail register change; the other rows are older.
+The build times below were measured on an eight-core machine of this project with `/usr/bin/time`.
+The test and CI rows come from fresh-clone runs of `bash .ci/run` of the drawn dual-rail register (commit eb95ab8).
+The `make` and `signoff run` rows were taken in the working tree during that change, on eight cores only, and the characterisation row is older.
 The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 | Command | Two cores | Eight cores |
 |---|---|---|
-| `make` | 75.9 s | 68.8 s |
+| `make` | not measured | 159.9 s |
 | characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
-| `tclsh tests/all.tcl`, sum of the suite times | 337.0 s | 328.9 s |
-| `signoff run signoff/gums.toml` | 17.8 s | 10.1 s |
-| `bash .ci/run` on a fresh clone | 521.2 s | 508.0 s |
+| `tclsh tests/all.tcl`, sum of the suite times | 391.4 s | 334.7 s |
+| `signoff run signoff/gums.toml` | not measured | 63.0 s |
+| `bash .ci/run` on a fresh clone | 624.0 s | 569.9 s |
 
 Characterisation is most of `make`.
 It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
 The test suites run one after the other, and the ngspice runs of tcq.test, rails.test and wddlff.test take most of their time, on two cores and on eight alike.
+The `signoff run` time includes the rails bench and the planted fault, which builds the register again.
 
 ## 9. Open Items
 
