@@ -219,43 +219,52 @@ proc gums::row_extent {type width} {
 # A diffusion contact column at x. left_width, right_width: the devices on
 # either side (0 where there is none); reach: distance to their gates.
 proc gums::diff_contact {type x left_width right_width net reach} {
+    gums::draw_shapes [gums::contact_shapes $type $x $reach $reach $left_width $right_width $net]
+}
+
+# Shapes {layer x0 y0 x1 y1} of a diffusion contact column: diffusion to the
+# gates on either side, left_reach and right_reach away (or diff_end past
+# the cut where there is no device), the cut over the narrower device, li1
+# over it, and li1 into the rail for a supply.
+proc gums::contact_shapes {type x left_reach right_reach left_width right_width net} {
     variable licon
     variable diff_end
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
-    set gate_edge [expr {$reach - 0.075}]
+    set half [expr {$licon / 2.0}]
 
     set narrow [expr {$left_width == 0 ? $right_width :
                       ($right_width == 0 ? $left_width : min($left_width, $right_width))}]
-    set x0 [expr {$left_width  > 0 ? $x - $gate_edge : $x - $diff_end}]
-    set x1 [expr {$right_width > 0 ? $x + $gate_edge : $x + $diff_end}]
+    set x0 [expr {$left_width  > 0 ? $x - $left_reach + 0.075 : $x - $diff_end}]
+    set x1 [expr {$right_width > 0 ? $x + $right_reach - 0.075 : $x + $diff_end}]
     set left_fill  [expr {$left_width  > 0 ? $left_width  : $right_width}]
     set right_fill [expr {$right_width > 0 ? $right_width : $left_width}]
+    set shapes {}
     lassign [gums::row_extent $type $left_fill] y0 y1
-    gums::rect $diff $x0 $y0 $x $y1
+    lappend shapes [list $diff $x0 $y0 $x $y1]
     lassign [gums::row_extent $type $right_fill] y0 y1
-    gums::rect $diff $x $y0 $x1 $y1
+    lappend shapes [list $diff $x $y0 $x1 $y1]
     lassign [gums::row_extent $type $narrow] y0 y1
     set c0 [expr {$y0 + 0.06}]
     set c1 [expr {$y1 - 0.06}]
-    set half [expr {$licon / 2.0}]
-    gums::rect $cont [expr {$x - $half}] $c0 [expr {$x + $half}] $c1
-    gums::rect locali [expr {$x - $half}] [expr {$c0 - 0.08}] [expr {$x + $half}] [expr {$c1 + 0.08}]
-    gums::contact_reach $type $x $c0 $c1 $net
-}
+    lappend shapes [list $cont [expr {$x - $half}] $c0 [expr {$x + $half}] $c1]
+    lappend shapes [list locali [expr {$x - $half}] [expr {$c0 - 0.08}] [expr {$x + $half}] [expr {$c1 + 0.08}]]
 
-# Supply contacts run their li1 into the rail.
-proc gums::contact_reach {type x c0 c1 net} {
-    variable licon
-    set half [expr {$licon / 2.0}]
+    # Supply contacts run their li1 into the rail
     if {$type eq "n" && $net eq "VGND"} {
-        gums::rect locali [expr {$x - $half}] 0 [expr {$x + $half}] $c0
+        lappend shapes [list locali [expr {$x - $half}] 0 [expr {$x + $half}] $c0]
     }
     if {$type eq "p" && $net eq "VPWR"} {
-        gums::rect locali [expr {$x - $half}] $c1 [expr {$x + $half}] [gums::rule cell_height]
+        lappend shapes [list locali [expr {$x - $half}] $c1 [expr {$x + $half}] [gums::rule cell_height]]
     }
+    return $shapes
 }
 
+proc gums::draw_shapes {shapes} {
+    foreach shape $shapes {
+        gums::rect {*}$shape
+    }
+}
 
 # Gate poly of a device from its diffusion to a y level in the channel
 proc gums::gate_poly {x type width y} {
@@ -286,16 +295,21 @@ proc gums::pad_room {lane_name type width} {
 # reaches 0.08 past the cut on the left and right.
 proc gums::poly_pad {x lane_name} {
     variable lane
-    set y $lane($lane_name)
-    gums::rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-    gums::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    gums::rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    gums::draw_shapes [gums::pad_shapes $x $lane($lane_name)]
 
     # The H lane sits below its met1 track, so its pads reach up to the via.
     if {$lane_name eq "H"} {
         variable track
+        set y $lane($lane_name)
         gums::rect locali [expr {$x - 0.165}] $y [expr {$x + 0.165}] [expr {$track(MH) + 0.085}]
     }
+}
+
+proc gums::pad_shapes {x y} {
+    return [list \
+        [list poly     [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]] \
+        [list polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]] \
+        [list locali   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]]]
 }
 
 # ----------------------------------------------------------------------------

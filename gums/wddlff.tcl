@@ -20,10 +20,6 @@ namespace eval gums::wddlff {
     variable row
     array set row {R0 0.51 R1 0.85 R2 1.19 R3 1.53 R4 1.87 R5 2.21}
 
-    # li1 lanes of the channel: those of the single-rail flops
-    variable lane
-    array set lane {L 0.97 C 1.35 H 1.70}
-
     # One rail, from the column edge (u = 0) outward. Entries:
     #   c NAME PNET NNET ?LEFT RIGHT?  contact column; "-" for none. LEFT and
     #                                  RIGHT are the distances to the gates on
@@ -353,55 +349,21 @@ proc gums::wddlff::plan_shapes {entries at width_of} {
                 if {$lw == 0 || $rw == 0} { error "gums: contact $name leaves a $type device without a contact" }
                 lappend shapes {*}[gums::wddlff::fill_shapes $type $x $left $right $lw $rw]
             } else {
-                lappend shapes {*}[gums::wddlff::contact_shapes $type $x $left $right $lw $rw $net]
+                lappend shapes {*}[gums::contact_shapes $type $x $left $right $lw $rw $net]
             }
         }
     }
     return [list $shapes $devices]
 }
 
-proc gums::wddlff::diff_layer {type} {
-    return [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-}
-
 # Diffusion between two series devices that share a node without a contact
 proc gums::wddlff::fill_shapes {type x left right lw rw} {
-    set layer [gums::wddlff::diff_layer $type]
+    set layer [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     lassign [gums::row_extent $type $lw] a0 a1
     lassign [gums::row_extent $type $rw] b0 b1
     return [list \
         [list $layer [expr {$x - $left + 0.075}] $a0 $x $a1] \
         [list $layer $x $b0 [expr {$x + $right - 0.075}] $b1]]
-}
-
-# A diffusion contact column: diffusion to the gates on either side (or
-# 0.145 um past the cut where there is none), the cut over the narrower
-# device, li1 over it, and li1 into the rail for a supply.
-proc gums::wddlff::contact_shapes {type x left right lw rw net} {
-    set layer [gums::wddlff::diff_layer $type]
-    set cut [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
-    set x0 [expr {$lw > 0 ? $x - $left + 0.075 : $x - 0.145}]
-    set x1 [expr {$rw > 0 ? $x + $right - 0.075 : $x + 0.145}]
-    set lfill [expr {$lw > 0 ? $lw : $rw}]
-    set rfill [expr {$rw > 0 ? $rw : $lw}]
-    set shapes {}
-    lassign [gums::row_extent $type $lfill] y0 y1
-    lappend shapes [list $layer $x0 $y0 $x $y1]
-    lassign [gums::row_extent $type $rfill] y0 y1
-    lappend shapes [list $layer $x $y0 $x1 $y1]
-    set narrow [expr {min($lfill, $rfill)}]
-    lassign [gums::row_extent $type $narrow] y0 y1
-    set c0 [expr {$y0 + 0.06}]
-    set c1 [expr {$y1 - 0.06}]
-    lappend shapes [list $cut [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1]
-    lappend shapes [list locali [expr {$x - 0.085}] [expr {$c0 - 0.08}] [expr {$x + 0.085}] [expr {$c1 + 0.08}]]
-    if {$type eq "n" && $net eq "VGND"} {
-        lappend shapes [list locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $c0]
-    }
-    if {$type eq "p" && $net eq "VPWR"} {
-        lappend shapes [list locali [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] [gums::rule cell_height]]
-    }
-    return $shapes
 }
 
 # Top of an n contact's li1 and bottom of a p contact's li1 for a device
@@ -412,7 +374,6 @@ proc gums::wddlff::contact_edge {type width} {
 
 # Gate poly and poly contacts of a gate column
 proc gums::wddlff::gate_shapes {x pdev ndev pads width_of} {
-    variable lane
     set shapes {}
     set pw [expr {$pdev eq "-" ? 0 : [{*}$width_of $pdev]}]
     set nw [expr {$ndev eq "-" ? 0 : [{*}$width_of $ndev]}]
@@ -433,14 +394,14 @@ proc gums::wddlff::gate_shapes {x pdev ndev pads width_of} {
         lassign [gums::row_extent n $nw] - ntop
         lassign [gums::row_extent p $pw] pbottom -
         lappend shapes [list poly [expr {$x - 0.075}] $ntop [expr {$x + 0.075}] $pbottom]
-        lappend shapes {*}[gums::wddlff::pad_shapes $x [dict get $pads p]]
+        lappend shapes {*}[gums::pad_shapes $x $gums::lane([dict get $pads p])]
         return $shapes
     }
     set drawn {}
     foreach type {p n} w [list $pw $nw] {
         if {$w == 0} continue
         set l [dict get $pads $type]
-        set y $lane($l)
+        set y $gums::lane($l)
         lassign [gums::row_extent $type $w] y0 y1
         if {$type eq "n"} {
             lappend shapes [list poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y]
@@ -448,20 +409,11 @@ proc gums::wddlff::gate_shapes {x pdev ndev pads width_of} {
             lappend shapes [list poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] $y0]
         }
         if {$l ni $drawn} {
-            lappend shapes {*}[gums::wddlff::pad_shapes $x $l]
+            lappend shapes {*}[gums::pad_shapes $x $y]
             lappend drawn $l
         }
     }
     return $shapes
-}
-
-proc gums::wddlff::pad_shapes {x l} {
-    variable lane
-    set y $lane($l)
-    return [list \
-        [list poly     [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]] \
-        [list polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]] \
-        [list locali   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -470,9 +422,8 @@ proc gums::wddlff::pad_shapes {x l} {
 # A y value is a number, a lane (L C H) or a row (R0 to R5).
 
 proc gums::wddlff::y_of {value} {
-    variable lane
     variable row
-    if {[info exists lane($value)]} { return $lane($value) }
+    if {[info exists gums::lane($value)]} { return $gums::lane($value) }
     if {[info exists row($value)]} { return $row($value) }
     return $value
 }
