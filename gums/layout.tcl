@@ -126,6 +126,13 @@ proc gums::template {width {taps {}}} {
         }
     }
 
+    # Standard cell marker
+    set marker [gums::rule layer areaid.standardc]
+    property MASKHINTS_STDCELL [gums::units [dict get $marker left]]i \
+        [gums::units [dict get $marker bottom]]i \
+        [gums::units [expr {$width + [dict get $marker right]}]]i \
+        [gums::units [dict get $marker top]]i
+
     # Boundary
     property FIXED_BBOX 0i 0i [gums::units $width]i [gums::units $height]i
     property LEFclass CORE

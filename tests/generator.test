@@ -370,6 +370,64 @@ test generator-5.8 {the alignment puts D, Q, CLK and RESET_B on the li1 x grid} 
     }
 } -result {1 1 1 1 1 1}
 
+# ----------------------------------------------------------------------------
+# Standard cell marker
+# ----------------------------------------------------------------------------
+
+# Box of areaid.standardc in um, or the checker's refusal as an error
+proc standardc {gds cell} {
+    global python root
+    exec $python [file join $root tests cases generator standardc.py] $gds $cell 2>@1
+}
+
+# A stand-in GDS written from a case description of tests/cases/generator
+proc case_gds {name} {
+    global python root
+    set gds [file join [tcltest::temporaryDirectory] $name.gds]
+    exec $python [file join $root tests cases read_template write_gds.py] \
+        [file join $root tests cases generator $name.txt] $gds
+    return $gds
+}
+
+test generator-6.1 {areaid.standardc of gums_dffr_1 is its boundary, 30 sites by one row} -body {
+    standardc [file join $::built gums_dffr_1.gds] gums_dffr_1
+} -result {0.000 0.000 13.800 2.720}
+
+test generator-6.2 {areaid.standardc of gums_wddlff_1 is its boundary, 133 sites by one row} -body {
+    standardc [file join $::wddlff gums_wddlff_1.gds] gums_wddlff_1
+} -result {0.000 0.000 61.180 2.720}
+
+test generator-6.3 {a marker in two boxes that meet covers the boundary} -body {
+    standardc [case_gds standardc_exact] gums_case
+} -result {0.000 0.000 13.800 2.720}
+
+test generator-6.4 {a cell without the marker is refused} -body {
+    standardc [case_gds standardc_missing] gums_case
+} -returnCodes error -match glob -result {*gums_case has no areaid.standardc (81/4)*}
+
+test generator-6.5 {a marker 1 nm short of the boundary is refused} -body {
+    standardc [case_gds standardc_short] gums_case
+} -returnCodes error -match glob -result {*leaves 0.002720 um2 of the boundary uncovered and reaches 0.000000 um2 past it*}
+
+test generator-6.6 {a marker 1 nm past the boundary is refused} -body {
+    standardc [case_gds standardc_over] gums_case
+} -returnCodes error -match glob -result {*leaves 0.000000 um2 of the boundary uncovered and reaches 0.013800 um2 past it*}
+
+test generator-6.7 {a cell without a boundary is refused} -body {
+    standardc [case_gds standardc_no_boundary] gums_case
+} -returnCodes error -match glob -result {*gums_case has no prBoundary (235/4)*}
+
+test generator-6.8 {a missing file, a text file and a missing cell are refused} -body {
+    set text [file join [tcltest::temporaryDirectory] text.gds]
+    set handle [open $text w]
+    puts $handle "not a stream"
+    close $handle
+    lmap {gds cell} [list [file join [tcltest::temporaryDirectory] nokit.gds] gums_case \
+                         $text gums_case [case_gds standardc_exact] gums_other] {
+        list [catch {standardc $gds $cell} message] [regexp {^standardc: } $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
 # A copy of the generator whose sizing table has one width changed
 proc sized_tree {name pattern replacement} {
     global root
