@@ -16,6 +16,7 @@ namespace eval tcq {
     variable step_ps      2.0
     variable reset_ns     1.0
     variable load_ff      {1 5 2 10 4 20}
+    variable heavy_factor 4
 
     # Node of each port name
     variable port_nodes {
@@ -85,9 +86,13 @@ proc tcq::deck {title models vdd duts} {
                        $reset [expr {$reset + $ramp}] $vdd]
     lappend lines {}
 
+    set included {}
     foreach dut $duts {
         dict with dut {
-            lappend lines ".include $netlist"
+            if {$netlist ni $included} {
+                lappend lines ".include $netlist"
+                lappend included $netlist
+            }
             lappend lines [measure::instance $tag $cell $netlist $port_nodes {Q}]
             lappend lines [format "C$tag q_$tag 0 %gf" $load_ff]
         }
@@ -160,6 +165,7 @@ proc tcq::measure {folder title models vdd duts} {
 # tclsh benches/tcq.tcl CELL KIT_CELL, started by signoff in the project root.
 proc tcq::main {arguments} {
     variable root
+    variable heavy_factor
 
     if {[llength $arguments] != 2} {
         error "usage: tclsh benches/tcq.tcl CELL KIT_CELL"
@@ -172,16 +178,20 @@ proc tcq::main {arguments} {
         error "no kit netlist $kit_netlist; make it with\
                'signoff extract signoff/gums.toml $kit_cell'"
     }
+    # Reference load and four times it, for both cells
     set load [tcq::load $cell]
+    set heavy [expr {$load * $heavy_factor}]
     set duts [list \
-        [dict create tag gums cell $cell     netlist [dict get $run netlist] load_ff $load] \
-        [dict create tag kit  cell $kit_cell netlist $kit_netlist          load_ff $load]]
+        [dict create tag gums       cell $cell     netlist [dict get $run netlist] load_ff $load] \
+        [dict create tag kit        cell $kit_cell netlist $kit_netlist          load_ff $load] \
+        [dict create tag gums_heavy cell $cell     netlist [dict get $run netlist] load_ff $heavy] \
+        [dict create tag kit_heavy  cell $kit_cell netlist $kit_netlist          load_ff $heavy]]
 
     set models ".include [dict get $run header]"
     set title "tcq bench, $cell and $kit_cell, [dict get $run corner]"
     set figures [tcq::measure [dict get $run dir] $title $models [dict get $run vdd] $duts]
 
-    foreach {tag prefix} {gums "" kit kit_} {
+    foreach {tag prefix} {gums "" kit kit_ gums_heavy heavy_ kit_heavy kit_heavy_} {
         set rise [dict get $figures $tag rise_ps]
         set fall [dict get $figures $tag fall_ps]
         puts [measure::figure ${prefix}rise_ps $rise]

@@ -342,10 +342,10 @@ doc/wddlff.rst, Section 3.3, lists.
      - A cell wider than two tap reaches carries its own taps, tied to VGND
        and VPWR, and has no VNB or VPB port. The implant bands along its
        edges stay whole over the taps.
-     - met for gums_wddlff_1; a block with tap cells at a fixed pitch must
-       keep them out of the cell's span
+     - open: the rule breaks the row template, and the cell cannot sit
+       between the platform's tap cells
      - the drc and abutment checks of `signoff run`, and the pending row
-       cell:gums_wddlff_1:row_taps
+       cell:gums_wddlff_1:template
    * - L2
      - In the extracted cell, CK and P0B carry 15 fF and 9 fF of wiring
        across the cell. P0B then fell too slowly, within a P0 of five

@@ -10,6 +10,9 @@ namespace eval datasheet {
         -bench VALUES_CSV ?-lef LEF? ?-kit LIB? ?-out FOLDER? CELL"
     variable kit_library sky130_fd_sc_hd
     variable bench_header "row,where,value,unit,netlist"
+
+    # Second load of the clock-to-Q bench, a multiple of the reference load
+    variable heavy_factor 4
 }
 
 proc datasheet::fail {message} {
@@ -413,6 +416,7 @@ proc datasheet::pin_role {cell pin storage} {
 
 proc datasheet::document {inputs} {
     variable kit_library
+    variable heavy_factor
     dict with inputs {}
     set short [regsub {^gums_} $cell_name {}]
     set typical_name [dict get $typical_corner name]
@@ -519,16 +523,19 @@ proc datasheet::document {inputs} {
         lappend rows [list "$pin to $output, $output $direction" [datasheet::milli $value 1] \
                           [datasheet::milli [dict get $slow async_delay $pin] 1] ps C]
     }
-    lappend rows [list "Clock-to-Q imbalance, abs(rise - fall) / mean" \
-                      [format %.2f [dict get $bench $typical_name imbalance]] \
-                      [format %.2f [dict get $bench $slow_name imbalance]] % B]
-    lappend rows [list "The same for $neighbour_text" \
-                      [format %.2f [dict get $bench $typical_name kit_imbalance]] \
-                      [format %.2f [dict get $bench $slow_name kit_imbalance]] % B]
+    set heavy_load [format %g [expr {$load_ff * $heavy_factor}]]
+    foreach {label key} [list "Clock-to-Q imbalance, abs(rise - fall) / mean" imbalance \
+                             "The same for $neighbour_text" kit_imbalance \
+                             "Clock-to-Q imbalance at $heavy_load fF" heavy_imbalance \
+                             "The same for $neighbour_text at $heavy_load fF" kit_heavy_imbalance] {
+        lappend rows [list $label [format %.2f [dict get $bench $typical_name $key]] \
+                          [format %.2f [dict get $bench $slow_name $key]] % B]
+    }
     lappend lines "## 6. Delays" "" \
         "The delays below are Liberty entries at the reference point (source C), from\
          the clock or reset edge at 50 % to the output at 50 %. The imbalance rows are\
-         measured by the clock-to-Q bench on the extracted netlists (source B)." "" \
+         measured by the clock-to-Q bench on the extracted netlists (source B), at the\
+         reference load and at $heavy_factor times it ($heavy_load fF)." "" \
         [datasheet::table [list Figure $typical_name $slow_name Unit Source] $rows] ""
 
     # 7 Timing checks
@@ -702,10 +709,11 @@ proc datasheet::main {arguments} {
     set bench {}
     foreach which {typical slow} {
         set name [dict get $corner($which) name]
-        dict set bench $name imbalance \
-            [datasheet::bench_figure $values $bench_path tcq_imbalance_$short $name]
-        dict set bench $name kit_imbalance \
-            [datasheet::bench_figure $values $bench_path tcq_imbalance_kit_$short $name]
+        foreach {key row} {imbalance "" kit_imbalance kit_ heavy_imbalance heavy_
+                           kit_heavy_imbalance heavy_kit_} {
+            dict set bench $name $key \
+                [datasheet::bench_figure $values $bench_path tcq_imbalance_$row$short $name]
+        }
     }
 
     set text [datasheet::document [dict create \

@@ -10,6 +10,7 @@ foreach part {family grid spice trial scenario arcs bisect constraint leakage ce
     source [file join $root char $part.tcl]
 }
 source [file join $root gums spice.tcl]
+source [file join $root gums liberty.tcl]
 if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set pdk $env(PDK_ROOT)
 set cases [file join $root tests cases char]
@@ -368,8 +369,115 @@ proc plain_deck {name netlist names} {
     return [char::parse_measures $lines $names]
 }
 
+# ----------------------------------------------------------------------------
+# A clean run with the real ngspice
+# ----------------------------------------------------------------------------
+
+# Arcs that a Liberty file of gums_dffr_1 must hold, from the function of the
+# cell: pin, related pin, timing type and its tables, and the power groups.
+set dffr_arcs {
+    Q       CLK     rising_edge      {cell_rise cell_fall rise_transition fall_transition}
+    Q       RESET_B clear            {cell_fall fall_transition}
+    D       CLK     setup_rising     {rise_constraint fall_constraint}
+    D       CLK     hold_rising      {rise_constraint fall_constraint}
+    RESET_B CLK     recovery_rising  {rise_constraint}
+    RESET_B CLK     removal_rising   {rise_constraint}
+    CLK     CLK     min_pulse_width  {rise_constraint fall_constraint}
+    RESET_B RESET_B min_pulse_width  {fall_constraint}
+}
+set dffr_powers {
+    Q       CLK     {rise_power fall_power}
+    Q       RESET_B {fall_power}
+    CLK     ""      {rise_power fall_power}
+    D       ""      {rise_power fall_power}
+    RESET_B ""      {rise_power fall_power}
+}
+
+# What a Liberty file of gums_dffr_1 lacks against the lists above, read
+# with the views' own reader: one line for each missing or unreadable item.
+proc liberty_gaps {path} {
+    global dffr_arcs dffr_powers
+    set gaps {}
+    if {[catch {
+        set library [gums::liberty_read $path]
+        set cell [gums::liberty_cell $library gums_dffr_1]
+    } message]} {
+        return [list $message]
+    }
+    foreach {name value} {area 37.536 cell_leakage_power {}} {
+        if {[catch {gums::liberty_number $cell $name} number]} {
+            lappend gaps $number
+        } elseif {$value ne "" && abs($number - $value) > 1e-6} {
+            lappend gaps "area $number, not $value"
+        }
+    }
+    set states [llength [gums::liberty_groups $cell leakage_power]]
+    if {$states != 12} {
+        lappend gaps "$states leakage states, not 12"
+    }
+    foreach pin {CLK D RESET_B} {
+        if {[catch {gums::liberty_number [gums::liberty_pin $cell $pin] capacitance} message]} {
+            lappend gaps $message
+        }
+    }
+    foreach {pin related type tables} $dffr_arcs {
+        foreach table $tables {
+            if {[catch {gums::liberty_table $library [gums::liberty_timing \
+                    [gums::liberty_pin $cell $pin] $related $type] $table} message]} {
+                lappend gaps $message
+            }
+        }
+    }
+    foreach {pin related tables} $dffr_powers {
+        foreach table $tables {
+            if {[catch {gums::liberty_table $library [gums::liberty_power \
+                    [gums::liberty_pin $cell $pin] $related] $table} message]} {
+                lappend gaps $message
+            }
+        }
+    }
+    return $gaps
+}
+
+test char-7.1 {the gap list of the committed tt file is empty} -body {
+    liberty_gaps [file join $root lib gums__tt_025C_1v80.lib]
+} -result {}
+
+test char-7.2 {a file without the removal arc or a leakage state has gaps} -body {
+    set text [read_text [file join $root lib gums__tt_025C_1v80.lib]]
+    set broken [file join $scratch broken.lib]
+    set handle [open $broken w]
+    puts -nonewline $handle [string map {removal_rising removal_falling} $text]
+    close $handle
+    set first [liberty_gaps $broken]
+    set at [string first "leakage_power () \{" $text]
+    set end [expr {[string first "\}" $text $at] + 1}]
+    set handle [open $broken w]
+    puts -nonewline $handle [string replace $text $at $end ""]
+    close $handle
+    list $first [liberty_gaps $broken] [liberty_gaps [file join $scratch nokit.lib]]
+} -match glob -result {{{*pin(RESET_B)*has no removal_rising arc from CLK}} {{11 leakage states, not 12}} {{*no file*nokit.lib}}}
+
+if {[catch {set netlist [extract]} message]} {
+    file delete -force $scratch
+    error $message
+}
+
+# One corner with the real ngspice: the exit status, the files left in the
+# output folder, and the Liberty file checked against the lists above.
+test char-7.3 {a clean run at one corner exits 0 and leaves a complete Liberty file} -body {
+    set folder [file join $scratch clean]
+    set code [catch {
+        exec [info nameofexecutable] [file join $root char char.tcl] \
+            -netlists [file dirname $netlist] -lef [file join $root lef] \
+            -out [file join $folder out] -work [file join $folder work] \
+            -jobs 1 -corners tt_025C_1v80 gums_dffr_1 2>@1
+    } output]
+    set left [lsort [glob -nocomplain -tails -directory [file join $folder out] *]]
+    list $code $left [liberty_gaps [file join $folder out gums__tt_025C_1v80.lib]]
+} -result {0 gums__tt_025C_1v80.lib {}}
+
 if {[catch {
-    set netlist [extract]
     set session [char::open_session gums_dffr_1 tt_025C_1v80 $netlist [file join $scratch session]]
 } message]} {
     file delete -force $scratch
@@ -396,6 +504,48 @@ test char-6.2 {D capacitance agrees with an RC delay within 20 %} -body {
     set delay [expr {($rc_rise + $rc_fall) / 2}]
     expr {abs($charge - $delay) <= 0.2 * $delay}
 } -result 1
+
+# The same deck on each model set of the kit, with a slew measurement added,
+# against three entries of the committed tt file at the reference point.
+test char-6.3 {the combined models give three tt entries within 1.5 ps, the ngspice set 5 % off or more} -body {
+    set text [read_text [file join $cases tcq_reference.sp]]
+    set fall_line "meas tran tcq_fall trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 fall=1"
+    if {[string first $fall_line $text] < 0} { error "tcq_reference.sp has no tcq_fall line" }
+    set text [string map [list $fall_line \
+        "$fall_line\nmeas tran q_slew trig v(q) val=0.36 rise=1 targ v(q) val=1.44 rise=1"] $text]
+
+    set library [gums::liberty_read [file join $root lib gums__tt_025C_1v80.lib]]
+    set timing [gums::liberty_timing [gums::liberty_pin [gums::liberty_cell $library gums_dffr_1] Q] \
+                    CLK rising_edge]
+    set point {input_net_transition 0.05 total_output_net_capacitance 0.005}
+    set result {}
+    set report {}
+    foreach models {combined ngspice} {
+        set folder [file join $scratch models_$models]
+        file mkdir $folder
+        set handle [open [file join $folder .spiceinit] w]
+        puts $handle "set num_threads=1"
+        close $handle
+        set deck [string map [list @PDK_ROOT@/sky130A/libs.tech/combined/ \
+                                  $pdk/sky130A/libs.tech/$models/ @NETLIST@ $netlist] $text]
+        set handle [open [file join $folder deck.sp] w]
+        puts -nonewline $handle $deck
+        close $handle
+        catch {exec sh -c "cd [list $folder] && ngspice -b deck.sp" 2>@1} output
+        set measured [char::parse_measures [split $output \n] {tcq_rise tcq_fall q_slew}]
+        foreach {name table} {tcq_rise cell_rise tcq_fall cell_fall q_slew rise_transition} {
+            set deck_ps [expr {[dict get $measured $name] * 1e12}]
+            set table_ps [expr {[gums::liberty_entry [gums::liberty_table $library $timing $table] $point] * 1e3}]
+            set error [expr {$deck_ps - $table_ps}]
+            lappend result [expr {$models eq "combined" ? abs($error) <= 1.5
+                                                        : abs($error) >= 0.05 * $table_ps}]
+            lappend report [format "%s %s deck %.2f ps table %.2f ps (%+.1f %%)" $models $table \
+                                $deck_ps $table_ps [expr {100.0 * $error / $table_ps}]]
+        }
+    }
+    puts [join $report \n]
+    lappend result $report
+} -match glob -result {1 1 1 1 1 1 *}
 
 char::close_session $session
 

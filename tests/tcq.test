@@ -149,6 +149,10 @@ test tcq-1.9 {a figure line reads name = number} -body {
     measure::figure imbalance_pct 5.001706 4
 } -result {imbalance_pct = 5.0017}
 
+test tcq-1.11 {a figure line without a digit count has three decimals} -body {
+    measure::figure rise_ps 458.98765
+} -result {rise_ps = 458.988}
+
 test tcq-1.10 {a figure that is no number is refused} -body {
     measure::figure rise_ps NaN
 } -returnCodes error -match glob -result {*not a number*}
@@ -288,23 +292,31 @@ test tcq-4.1 {the bench at tt prints every figure} -body {
     lassign [run_bench [file join $scratch bench_tt] $header_tt $netlist] code output errors
     set ::bench_output $output
     set names {}
-    foreach name {rise_ps fall_ps imbalance_pct kit_rise_ps kit_fall_ps kit_imbalance_pct} {
-        if {[string is double -strict [printed $output $name]]} { lappend names $name }
+    foreach prefix {"" kit_ heavy_ kit_heavy_} {
+        foreach name {rise_ps fall_ps imbalance_pct} {
+            if {[string is double -strict [printed $output $prefix$name]]} { lappend names $prefix$name }
+        }
     }
     list $code $names
-} -result {0 {rise_ps fall_ps imbalance_pct kit_rise_ps kit_fall_ps kit_imbalance_pct}}
+} -result {0 {rise_ps fall_ps imbalance_pct kit_rise_ps kit_fall_ps kit_imbalance_pct heavy_rise_ps heavy_fall_ps heavy_imbalance_pct kit_heavy_rise_ps kit_heavy_fall_ps kit_heavy_imbalance_pct}}
 
-test tcq-4.2 {a separate plain deck agrees with the bench to 0.1 ps at tt} -body {
-    set text [string map [list @PDK_ROOT@ $pdk @NETLIST@ $netlist] \
+test tcq-4.2 {a separate plain deck agrees with the bench to 0.1 ps at tt, at 5 and 20 fF} -body {
+    set kit_netlist [file join $root build extracted $kit_cell.spice]
+    set text [string map [list @PDK_ROOT@ $pdk @NETLIST@ $netlist @KIT_NETLIST@ $kit_netlist] \
                   [read_file [file join $cases cross_tt.sp]]]
     set output [spice [file join $scratch cross] $text]
-    set rise [expr {[spice_value $output tcq_rise] * 1e12}]
-    set fall [expr {[spice_value $output tcq_fall] * 1e12}]
-    set bench_rise [printed $::bench_output rise_ps]
-    set bench_fall [printed $::bench_output fall_ps]
-    list [expr {abs($rise - $bench_rise) <= 0.1}] [expr {abs($fall - $bench_fall) <= 0.1}] \
-         [format "deck %.3f %.3f, bench %s %s" $rise $fall $bench_rise $bench_fall]
-} -match glob -result {1 1 *}
+    set result {}
+    set report {}
+    foreach {measure figure} {tcq_rise rise_ps tcq_fall fall_ps tcq20_rise heavy_rise_ps
+                              tcq20_fall heavy_fall_ps kit20_rise kit_heavy_rise_ps
+                              kit20_fall kit_heavy_fall_ps} {
+        set deck [expr {[spice_value $output $measure] * 1e12}]
+        set bench [printed $::bench_output $figure]
+        lappend result [expr {abs($deck - $bench) <= 0.1}]
+        lappend report [format "%s deck %.3f bench %s" $figure $deck $bench]
+    }
+    lappend result $report
+} -match glob -result {1 1 1 1 1 1 *}
 
 # The kit cell keeps a rise and fall some 35 ps apart whatever the sizing
 # of gums_dffr_1, so an exchange of the two edges shows on it.

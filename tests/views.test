@@ -296,6 +296,10 @@ test views-2.23 {internal power with a when condition or given twice is refused}
         [catch {gums::liberty_power $clock} second] $second
 } -match glob -result {1 {*pin(Q)*has 2 groups internal_power from CLK} 1 {*has a when condition, which is not read}}
 
+test views-2.25 {a punctuation token where a group argument belongs is refused} -body {
+    parse "library (x) \{ pin (;) \{ direction : input ; \} \}"
+} -returnCodes error -result {liberty: case:1: argument of pin expected, found ';'}
+
 test views-2.24 {a table without an index in it or its template} -body {
     set library [parse "library (x) \{ lu_table_template (t) \{ variable_1 : input_net_transition; \}
         cell (c) \{ pin (Y) \{ timing () \{ related_pin : A; cell_rise (t) \{ values(\"1, 2\"); \} \} \} \} \}"]
@@ -597,8 +601,10 @@ test views-4.2 {delay and imbalance rows hold the figures read from the cases} -
         "| RESET_B to Q, Q falling | 204.1 | 388.3 | ps | C |"
         "| Clock-to-Q imbalance, abs(rise - fall) / mean | 2.31 | 3.47 | % | B |"
         "| The same for sky130_fd_sc_hd__dfrtp_1 | 10.02 | 12.64 | % | B |"
+        "| Clock-to-Q imbalance at 20 fF | 24.77 | 21.95 | % | B |"
+        "| The same for sky130_fd_sc_hd__dfrtp_1 at 20 fF | 2.48 | 0.81 | % | B |"
     } {expr {$wanted in $rows}}
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test views-4.3 {timing check rows hold the figures read from the cases} -body {
     set rows [sheet_rows $sheet]
@@ -652,6 +658,13 @@ test views-4.6 {a missing bench figure stops the datasheet} -body {
     refused -bench [broken_copy $bench_case {"tcq_imbalance_kit_dffr_1,ss_100C_1v60,12.64,%,layout\n" ""} \
                         no_kit_ss.csv]
 } -match glob -result {1 {*no_kit_ss.csv has no row tcq_imbalance_kit_dffr_1 at ss_100C_1v60} 0}
+
+test views-4.17 {a missing bench figure at the heavy load stops the datasheet} -body {
+    list [refused -bench [broken_copy $bench_case {"tcq_imbalance_heavy_dffr_1,tt_025C_1v80,24.77,%,layout\n" ""} \
+                              no_heavy_tt.csv]] \
+        [refused -bench [broken_copy $bench_case {"tcq_imbalance_heavy_kit_dffr_1,ss_100C_1v60,0.81,%,layout\n" ""} \
+                             no_heavy_kit_ss.csv]]
+} -match glob -result {{1 {*no_heavy_tt.csv has no row tcq_imbalance_heavy_dffr_1 at tt_025C_1v80} 0} {1 {*no_heavy_kit_ss.csv has no row tcq_imbalance_heavy_kit_dffr_1 at ss_100C_1v60} 0}}
 
 test views-4.7 {bench figures from the schematic are refused} -body {
     refused -bench [broken_copy $bench_case {"2.31,%,layout" "2.31,%,schematic"} schematic.csv]

@@ -1,6 +1,7 @@
-* gums_dffr_1 clock-to-Q, plain deck, tt 1.80 V 25 C, 50 ps clock slew, 5 fF
+* gums_dffr_1 clock-to-Q, plain deck, tt 1.80 V 25 C, 50 ps clock slew, 5 and 20 fF
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include @NETLIST@
+.include @KIT_NETLIST@
 .temp 25
 .option seed=1
 
@@ -15,12 +16,20 @@ Vrst rstb 0 pwl(0 0 1n 0 1.0833333n 1.8)
 
 X1 clk d rstb 0 0 vpwr vpwr q gums_dffr_1
 Cload q 0 5f
+X2 clk d rstb 0 0 vpwr vpwr q20 gums_dffr_1
+Cload20 q20 0 20f
+X3 clk d rstb 0 0 vpwr vpwr k20 sky130_fd_sc_hd__dfrtp_1
+Ckit20 k20 0 20f
 
 * Reset leaves Q low and the 5 ns edge stores 0 again, so the first rising
 * Q follows the second clock edge and the first falling Q the third.
 .tran 1p 28n
 .meas tran tcq_rise trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1
 .meas tran tcq_fall trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 fall=1
+.meas tran tcq20_rise trig v(clk) val=0.9 rise=2 targ v(q20) val=0.9 rise=1
+.meas tran tcq20_fall trig v(clk) val=0.9 rise=3 targ v(q20) val=0.9 fall=1
+.meas tran kit20_rise trig v(clk) val=0.9 rise=2 targ v(k20) val=0.9 rise=1
+.meas tran kit20_fall trig v(clk) val=0.9 rise=3 targ v(k20) val=0.9 fall=1
 
 .control
 set num_threads=1

@@ -37,6 +37,7 @@ Its circuit, floorplan and figures are in doc/wddlff.rst; its Liberty and Verilo
 
 Each cell is a row of gate columns between diffusion contact columns, with nfets on the bottom row and hvt pfets on the top row.
 Devices are drawn by the kit's device generator (gencell) and flattened, and the generator then draws the shared diffusion contacts, gate poly and wiring itself.
+Every cell carries the standard cell marker areaid.standardc (GDS 81/4) over exactly its boundary, as the kit's cells do, and tests/generator.test reads it back from each built GDS.
 The routing resources of gums_dffr_1 are listed below.
 
 | Resource | y (um) | Use |
@@ -93,12 +94,20 @@ The bounds and the result of the last search on gums_dffr_1 are listed below.
 | clk2_p | 0.42 | poly contact lane H | 0.42 |
 
 clk1_n moved the balance by less than 0.1 point for 0.05 um, so out_p alone settled it.
-The bench tcq_dffr_1 of `signoff run` then gives the figures below, at an input slew of 50 ps and 5 fF on Q.
+The bench tcq_dffr_1 of `signoff run` then gives the figures below, at an input slew of 50 ps, with 5 fF on Q (the reference load) and with 20 fF.
 
-| Corner | Rise (ps) | Fall (ps) | Imbalance | dfrtp_1, extracted |
-|---|---|---|---|---|
-| tt_025C_1v80 | 458.99 | 459.24 | 0.06 % | 9.94 % |
-| ss_100C_1v60 | 794.38 | 791.18 | 0.40 % | 10.51 % |
+| Corner | Load (fF) | Rise (ps) | Fall (ps) | Imbalance | dfrtp_1, extracted |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 5 | 458.99 | 459.24 | 0.06 % | 9.94 % |
+| tt_025C_1v80 | 20 | 675.74 | 526.82 | 24.77 % | 2.48 % |
+| ss_100C_1v60 | 5 | 794.37 | 791.18 | 0.40 % | 10.51 % |
+| ss_100C_1v60 | 20 | 1115.2 | 894.66 | 21.95 % | 0.81 % |
+
+The balance holds at the reference load only.
+Narrowing out_p to 0.52 um slowed the rising edge of Q at 5 fF, but it also left Q rising with a weaker pull-up than the kit's, so the rise grows faster with the load than the fall.
+The 20 fF figure is therefore not met.
+Row tcq_imbalance_heavy_dffr_1 of signoff/gums.toml prints it against the same 5 % limit but gates nothing, because the specification bounds the reference load only.
+The miss stands in signoff/pending as cell:gums_dffr_1:load_balance until the sizing is repeated at two loads.
 
 ## 4. Characterisation and Models
 
@@ -123,6 +132,19 @@ A timing check is the least value at which the cell still gives the expected bit
 Each bisection starts from the result of the neighbouring grid point and stops at 1 ps.
 A failed simulation, an unparsed measurement or a bisection that does not converge in 40 trials stops the run with the cell, corner and point, and leaves no Liberty file.
 In gums_dffr_1, recovery and removal are one boundary about 300 ps after the clock edge at tt, because reset acts on the master only through its feedback while CLK is high.
+
+The Liberty files are characterised with the device models of libs.tech/combined, the set that `signoff` simulates with.
+The kit's released Liberty files do not match what this set gives.
+At the reference point its tt file gives dfrtp_1 a clock-to-Q of 331.8 ps rising and 367.6 ps falling (bilinear interpolation in its tables), 7.3 % and 7.0 % below the 357.83 and 395.26 ps that the clock-to-Q bench measures on the extracted dfrtp_1 with the combined models.
+A timing run that mixes GUMS cells with kit cells must therefore expect offsets of that size between them.
+The kit's second model set, libs.tech/ngspice, differs from the combined one by as much.
+Case char-6.3 of tests/char.test runs one plain deck on both sets against three entries of the GUMS tt file at the reference point, and prints the figures listed below.
+
+| Entry | Liberty (ps) | combined (ps) | ngspice (ps) |
+|---|---|---|---|
+| CLK to Q, Q rising | 460.22 | 460.17 | 421.21 (-8.5 %) |
+| CLK to Q, Q falling | 459.18 | 459.23 | 420.38 (-8.5 %) |
+| Q rise transition | 133.58 | 133.30 | 116.45 (-12.8 %) |
 
 The Verilog model verilog/CELL.v is written by scripts/write_verilog.tcl from the typical Liberty file, and each specify delay and timing check is the table entry at the reference point (50 ps, 5 fF).
 The datasheet doc/datasheets/CELL.md is written by scripts/write_datasheet.tcl from both Liberty files, the LEF and the figures of the clock-to-Q bench, and each figure names the run that made it.

@@ -57,7 +57,7 @@ The cell area is compared below with that of the kit cells it replaces.
 
 ## 6. Delays
 
-The delays below are Liberty entries at the reference point (source C), from the clock or reset edge at 50 % to the output at 50 %. The imbalance rows are measured by the clock-to-Q bench on the extracted netlists (source B).
+The delays below are Liberty entries at the reference point (source C), from the clock or reset edge at 50 % to the output at 50 %. The imbalance rows are measured by the clock-to-Q bench on the extracted netlists (source B), at the reference load and at 4 times it (20 fF).
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
@@ -66,6 +66,8 @@ The delays below are Liberty entries at the reference point (source C), from the
 | RESET_B to Q, Q falling | 202.0 | 322.4 | ps | C |
 | Clock-to-Q imbalance, abs(rise - fall) / mean | 0.06 | 0.40 | % | B |
 | The same for sky130_fd_sc_hd__dfrtp_1 | 9.94 | 10.51 | % | B |
+| Clock-to-Q imbalance at 20 fF | 24.77 | 21.95 | % | B |
+| The same for sky130_fd_sc_hd__dfrtp_1 at 20 fF | 2.48 | 0.81 | % | B |
 
 ## 7. Timing Checks
 
