@@ -352,15 +352,25 @@ proc extract {} {
 }
 
 # Runs a plain deck of tests/cases/char in its own folder and returns the
-# named measurements.
-proc plain_deck {name netlist names} {
+# named measurements. Each pair of EDITS replaces text that the deck must
+# hold, and FOLDER names the run folder when one deck runs more than once.
+proc plain_deck {name netlist names {edits {}} {folder ""}} {
     global cases pdk scratch
-    set folder [file join $scratch deck_$name]
+    if {$folder eq ""} {
+        set folder deck_$name
+    }
+    set folder [file join $scratch $folder]
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"
     close $handle
     set text [string map [list @PDK_ROOT@ $pdk @NETLIST@ $netlist] [read_text [file join $cases $name.sp]]]
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "$name.sp has no '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
     set handle [open [file join $folder $name.sp] w]
     puts -nonewline $handle $text
     close $handle
@@ -408,7 +418,7 @@ proc liberty_gaps {path} {
         if {[catch {gums::liberty_number $cell $name} number]} {
             lappend gaps $number
         } elseif {$value ne "" && abs($number - $value) > 1e-6} {
-            lappend gaps "area $number, not $value"
+            lappend gaps "$name $number, not $value"
         }
     }
     set states [llength [gums::liberty_groups $cell leakage_power]]
@@ -508,12 +518,8 @@ test char-6.2 {D capacitance agrees with an RC delay within 20 %} -body {
 # The same deck on each model set of the kit, with a slew measurement added,
 # against three entries of the committed tt file at the reference point.
 test char-6.3 {the combined models give three tt entries within 1.5 ps, the ngspice set 5 % off or more} -body {
-    set text [read_text [file join $cases tcq_reference.sp]]
     set fall_line "meas tran tcq_fall trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 fall=1"
-    if {[string first $fall_line $text] < 0} { error "tcq_reference.sp has no tcq_fall line" }
-    set text [string map [list $fall_line \
-        "$fall_line\nmeas tran q_slew trig v(q) val=0.36 rise=1 targ v(q) val=1.44 rise=1"] $text]
-
+    set slew_line "meas tran q_slew trig v(q) val=0.36 rise=1 targ v(q) val=1.44 rise=1"
     set library [gums::liberty_read [file join $root lib gums__tt_025C_1v80.lib]]
     set timing [gums::liberty_timing [gums::liberty_pin [gums::liberty_cell $library gums_dffr_1] Q] \
                     CLK rising_edge]
@@ -521,18 +527,9 @@ test char-6.3 {the combined models give three tt entries within 1.5 ps, the ngsp
     set result {}
     set report {}
     foreach models {combined ngspice} {
-        set folder [file join $scratch models_$models]
-        file mkdir $folder
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1"
-        close $handle
-        set deck [string map [list @PDK_ROOT@/sky130A/libs.tech/combined/ \
-                                  $pdk/sky130A/libs.tech/$models/ @NETLIST@ $netlist] $text]
-        set handle [open [file join $folder deck.sp] w]
-        puts -nonewline $handle $deck
-        close $handle
-        catch {exec sh -c "cd [list $folder] && ngspice -b deck.sp" 2>@1} output
-        set measured [char::parse_measures [split $output \n] {tcq_rise tcq_fall q_slew}]
+        set measured [plain_deck tcq_reference $netlist {tcq_rise tcq_fall q_slew} \
+                          [list libs.tech/combined/ libs.tech/$models/ $fall_line "$fall_line\n$slew_line"] \
+                          models_$models]
         foreach {name table} {tcq_rise cell_rise tcq_fall cell_fall q_slew rise_transition} {
             set deck_ps [expr {[dict get $measured $name] * 1e12}]
             set table_ps [expr {[gums::liberty_entry [gums::liberty_table $library $timing $table] $point] * 1e3}]

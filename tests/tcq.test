@@ -149,13 +149,13 @@ test tcq-1.9 {a figure line reads name = number} -body {
     measure::figure imbalance_pct 5.001706 4
 } -result {imbalance_pct = 5.0017}
 
-test tcq-1.11 {a figure line without a digit count has three decimals} -body {
-    measure::figure rise_ps 458.98765
-} -result {rise_ps = 458.988}
-
 test tcq-1.10 {a figure that is no number is refused} -body {
     measure::figure rise_ps NaN
 } -returnCodes error -match glob -result {*not a number*}
+
+test tcq-1.11 {a figure line without a digit count has three decimals} -body {
+    measure::figure rise_ps 458.98765
+} -result {rise_ps = 458.988}
 
 # ----------------------------------------------------------------------------
 # Reading ngspice output
