@@ -14,9 +14,16 @@ eight findings. A second review of the plan gave five further cases, all of
 which concern the dual-rail register gums_wddlff. Case W3 changed the reset of
 that register, and a review of the reset change gave three more cases. A
 schematic prototype of the register then gave three findings against the
-specification, and drawing it gave two findings of the layout. This record
-keeps every finding with the fix adopted and the test or sign-off run that
-covers it.
+specification, and drawing it gave two findings of the layout. The drawn
+register could not be placed in a row with the platform's tap cells, so the
+circuit was replaced by a master-slave pair of sense-amplifier stages, and a
+review of that change gave nine more findings. This record keeps every
+finding with the fix adopted and the test or sign-off run that covers it.
+
+Findings R2, R8, W5, X2, P1 and P2 were about the delay-chain windows of the
+first circuit and no longer apply to the sense-amplifier circuit. P3, X3,
+W4, X1 (with the removal of S3), W1 and W2 carry over in the forms that
+Section 6 gives them.
 
 
 1. Findings of the Plan Review
@@ -321,8 +328,8 @@ is drawn, and the figures it affects stay open in signoff/pending.
 =========================
 
 Drawing gums_wddlff_1 and simulating its extracted netlist raised the two
-findings below. Each changed the circuit or the template of the cell, as
-doc/wddlff.rst, Section 3.3, lists.
+findings below. Each changed the circuit or the template of the drawn cell
+(Section 7).
 
 .. list-table:: Findings L1 and L2
    :header-rows: 1
@@ -356,3 +363,236 @@ doc/wddlff.rst, Section 3.3, lists.
      - met at tt and ss
      - tests/wddlff.test and benches/rails.tcl on the netlist of `signoff
        extract`
+
+
+6. Review of the Drawn Register and the Sense-Amplifier Circuit
+===============================================================
+
+The drawn gums_wddlff_1 met the charge figures on its extracted netlist
+(Section 7), but it failed the row it had to sit in. Architecture and
+Specification, Section 4.3, was therefore changed to a master-slave pair of
+sense-amplifier stages, and the change was reviewed once. D1 to D4 concern
+the drawn cell and S1 to S5 the new circuit. Each is listed below with the
+fix and what covers it in this release, in which the new circuit is a
+schematic (doc/wddlff.rst).
+
+.. list-table:: Findings D1 to D4 and S1 to S5
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The drawn cell is 133 sites (61.18 um) wide and carries its own
+       taps. In a block with the platform's tap cells, 27.6 um apart,
+       OpenROAD's detailed placement fails on it (DPL-0036), and the
+       template allows no tap inside a cell.
+     - The sense-amplifier circuit, at most 59 sites, packed as the kit
+       packs dfrtp_1.
+     - tests/floorplan.test: the sense-amplifier table estimates at 53
+       sites (floorplan-3.1) and the drawn table is refused at 85
+       (floorplan-3.2). The drawn cell stays open in the pending row
+       cell:gums_wddlff_1:template until the layout issue; placement in
+       the proof block comes with that block.
+   * - D2
+     - high
+     - The drawn cell draws 334 fC a cycle at tt, 3.2 times the kit pair,
+       and its outputs rise 591 ps after CLK falls, because 84 fF of wiring
+       hangs on a 44-device clock column.
+     - The sense-amplifier circuit, with a column of 20 devices and no
+       chain of 14 inverters.
+     - the run part of scripts/wddlff_schematic.tcl, schematic-13.1.1 and
+       13.2.1: 101.85 fC a cycle at tt, and 391.1 ps from CLK falling to Q
+       rising (doc/wddlff.rst, Section 7). The extracted figures come with the layout.
+   * - D3
+     - high
+     - Clock-to-Q of the drawn cell is 591 ps on the evaluation edge and
+       414 ps on the precharge edge at tt, 35 % apart against a 5 % limit.
+     - Both edges of the slave clock come from one tap of the chain, so the
+       two paths can be sized to match.
+     - the run and heavy parts, schematic-13.1.1, 13.2.1, 13.1.6 and
+       13.2.6: 0.58 % at tt and 0.75 % at ss with 5 fF, 0.24 % and
+       0.79 % with 20 fF, against the 2.5 % target of the sizing. The row
+       tcq_imbalance_wddlff_1 stays pending until the cell is drawn.
+   * - D4
+     - medium
+     - No GUMS cell carried areaid.standardc (GDS 81/4), which the template
+       requires over every cell.
+     - The generator draws it.
+     - tests/generator.test, generator-6.1 to 6.8, on every built GDS; met
+   * - S1
+     - high
+     - With the slave's true precharge pfet removed, the register freezes
+       at Q = 1 and draws 98.17 fC in every cycle at tt, a spread of
+       0.013 %, so spread_wddlff passes the fault.
+     - The charge run checks the function of every counted cycle and gives
+       no spread when any is wrong.
+     - schematic-9.4 and 9.5 on made-up waveforms, and schematic-13.4,
+       which runs a copy of the tree with
+       tests/cases/wddlff_schematic/spacer_device_removed.patch applied:
+       no spread figure, and the run fails. The [[fault]] entry
+       spacer_device_removed comes with the charge bench of the drawn cell
+       (pending row cell:gums_wddlff_1:fault_spacer).
+   * - S2
+     - high
+     - 37 nfets (42 fingers at the row's 0.65 um finger) drawn as separate
+       gencell devices need a pitch of 1.00 um, about 87 sites, and even the
+       kit's packing of dfrtp_1 needs 27.6 um for 42 fingers.
+     - Shared diffusion as the kit packs it, at most 41 nfet fingers, and a
+       floorplan count against 27.14 um before drawing.
+     - scripts/floorplan.tcl and tests/floorplan.test: 36 nfets in 37
+       fingers, 24.31 um, 53 sites; 41 fingers pass and 42 are refused
+       (floorplan-2.4, 2.5).
+   * - S3
+     - high
+     - RESET_B released 0.05 to 0.25 ns after CLK rises, before CKM rises,
+       makes a toggle show (1,0) first or evaluate the spacer and stay
+       there.
+     - A removal check of RESET_B against rising CLK, whose trial passes
+       only when the first evaluation shows (0,1) and the next toggle
+       capture is right; the same for recovery.
+     - the release part, schematic-13.1.3 and 13.2.3: releases
+       from 207 ps before to 73 ps after the edge fail at tt (recovery
+       208 ps, removal 74 ps), and from 308 ps before to 114 ps after at ss
+       (309 ps, 115 ps); schematic-10.1 to 10.5 and 11.5 to 11.7, and 11.13,
+       the whole sweep on a stand-in ngspice. The Liberty checks come with
+       the models (pending row cell:gums_wddlff_1:recovery); the toggle
+       cases on the drawn cell come with the layout.
+   * - S4
+     - medium
+     - Nodes inside the nfet stacks end each precharge at 0.38 to 0.61 of
+       VDD and drift with its length, so a reading against a rail at that
+       instant fails by 40 to 60 % in every cycle.
+     - Each node is read once per cycle at the end of the phase in which
+       its stage resets it; stack nodes against 0 at the end of
+       evaluation.
+     - the reset reading of scripts/wddlff_schematic.tcl (doc/wddlff.rst,
+       Section 6): schematic-9.6 to 9.13, 9.17 and 9.18, each with a
+       residual that only the right instant sees, and 13.1.1 and 13.2.1
+       (0.90 % at tt, 1.49 % at ss). The discharge rows of the specification
+       stay pending for the drawn cell.
+   * - S5
+     - medium
+     - A minimum CLK high width found from the master alone left the slave,
+       which precharges while CLK is high, 9 to 14 % short of VDD, and
+       capture failed at 0.88 of VDD.
+     - The CLK high trial also needs both slave stage nodes above 90 % of
+       VDD when the slave starts to evaluate.
+     - the high and low parts, schematic-10.6 to 10.10 and 13.1.5, 13.2.5:
+       191 ps and 696 ps at tt, 279 ps and 1093 ps at ss. The
+       min_pulse_width arcs come with the models (pending row
+       cell:gums_wddlff_1:clock_high_width).
+
+The kit pair has 72 devices, 28 in each dfrtp_1 and 8 in each and2b_1 of
+the kit's SPICE netlist. Earlier documents of the project said 68.
+
+
+7. The Drawn 106-Device Register
+================================
+
+The gums_wddlff_1 drawn in this release is the register of the first plan:
+a master pass gate, a load gate, a set-reset slave and an output NOR2 per
+rail, around a clock column of 44 devices with a delay chain of 14
+inverters (CKD1 six, CKD3 fourteen inverters behind CK) and its own taps. Its
+device table is gums::wddlff_table, and gums/wddlff.tcl draws it. It stays
+until the layout of the sense-amplifier table replaces it, and its figures
+are kept here.
+
+The figures of its schematic, from the study script of the first circuit
+with 0.5 fF on every internal node, are listed below.
+
+.. list-table:: Schematic back-to-back run of the 106-device table
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ss_100C_1v60
+     - tt_025C_1v80
+   * - Function errors in 23 evaluations and 23 precharges
+     - 0
+     - 0
+   * - Supply charge per cycle
+     - 151.30 fC
+     - 171.24 fC
+   * - Charge spread, (max - min) / max
+     - 0.003 %
+     - 0.001 %
+
+The drawn cell is 61.18 um (133 sites) wide, 166.41 um2, 2.56 times the area
+of the kit pair (figures gums_wddlff_1.area_um2 and area_ratio_wddlff_1 of
+`signoff run`). met1 covers 29.59 % of the area between the rails
+(scripts/met1_share.py), against 11.80 % for dfrtp_1. The clock nets that
+cross the whole cell carry the most wiring in the extracted netlist: CK
+15.67 fF, CKD3 10.66 fF, CKD1 10.40 fF, P0B 9.26 fF and RST 7.99 fF. The
+rails figures of benches/rails.tcl on the netlist of `signoff extract` are
+listed below.
+
+.. list-table:: Rails figures of the drawn gums_wddlff_1, 5 fF on Q and Q_N
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - Limit
+   * - CLK falling to Q rising, to Q_N rising
+     - 591.214 ps, 591.214 ps
+     - 923.346 ps, 923.346 ps
+     -
+   * - CLK rising to Q falling, to Q_N falling
+     - 414.234 ps, 414.234 ps
+     - 661.418 ps, 661.419 ps
+     -
+   * - skew_eval_ps
+     - 0.000
+     - 0.000
+     - 2
+   * - skew_pre_ps
+     - 0.001
+     - 0.001
+     - 2
+   * - Wiring of Q and of Q_N
+     - 0.4582 fF, 0.4582 fF
+     - 0.4582 fF, 0.4582 fF
+     -
+   * - cap_mismatch_pct
+     - 0.0000
+     - 0.0000
+     - 1
+
+These come from the bench rails_wddlff_1 of `signoff run signoff/gums.toml`.
+The load slope of Q at tt is 18.32 ps/fF between 5 and 7 fF, and 2 fF more
+on Q_N alone moves the signed skew_eval by -36.63 ps, as tests/rails.test
+checks. The planted fault rail_detour (2 um of met1 on Q only) raises
+cap_mismatch_pct to 61.9 % in the faults check of the same run.
+
+Its reset leaves a failing window of the recovery kind: a release 450 to
+1170 ps before CLK rises at tt, or from 690 ps to at least 1200 ps at ss,
+lets CK fall long enough for the slave to be cleared but not for the
+master to take the data, and a toggle then stores the spacer. These windows
+were found on the extracted netlist by releasing toggles 60 to 1200 ps
+before the edge in steps of 30 ps (tests/wddlff.test, with the cases inside
+the window listed as misses). With RESET_B low and CLK at 100 MHz the
+extracted cell draws 3.68 nA at tt and 3.17 nA at ss from VPWR, against
+-0.14 nA and -0.19 nA with CLK stopped high.
+
+The access points of the drawn cell, on li1, are listed below.
+
+.. list-table:: Access points of the drawn gums_wddlff_1 (x, y in um)
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin
+     - Points
+   * - CLK
+     - (20.01, 1.19), (20.47, 1.19)
+   * - RESET_B
+     - (19.09, 1.19), (19.55, 1.19)
+   * - D, D_N
+     - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 54.97
+   * - Q, Q_N
+     - (1.15, 0.85), (1.15, 1.19); mirrored at x = 60.03

@@ -6,19 +6,25 @@
 gums_wddlff Dual-Rail Register
 ==============================
 
-gums_wddlff is a register for wave dynamic differential logic (WDDL). It holds
-the true and the false bit of a dual-rail signal in one cell, returns every
-internal node pair to the spacer once per cycle, and is drawn as two mirrored,
-identical halves around a clock column, so that its supply charge per cycle
-does not depend on the data. The register it replaces is built from two
-sky130_fd_sc_hd__dfrtp_1 flops and two sky130_fd_sc_hd__and2b_1 gates (68
-devices, 65.06 um2).
+gums_wddlff is a register for wave dynamic differential logic (WDDL). It
+holds the true and the false bit of a dual-rail signal in one cell, and it is
+a master-slave pair of sense-amplifier stages in sense-amplifier based logic
+(SABL), the dual-rail style of Hardware Countermeasures against Side-Channel
+Attacks, section "Sense Amplifier Based Logic". In every cycle exactly one
+output node of each stage falls and every internal node returns to its
+precharge level, whatever the data, so the supply charge per cycle does not
+depend on the data. The register it replaces is built from two
+sky130_fd_sc_hd__dfrtp_1 flops and two sky130_fd_sc_hd__and2b_1 gates, 72
+devices (28 in each dfrtp_1 and 8 in each and2b_1, in the kit's SPICE
+netlist) in 65.06 um2.
 
-gums_wddlff_1 is built from its device table (gums::wddlff_table in
-gums/netlist.tcl), from which its CDL (cdl/gums_wddlff_1.cdl) is written, and
-from its floorplan and wiring (gums/wddlff.tcl), which Magic draws (Section
-8). It passes the sign-off's drc, abutment, lvs, pex, lef and original
-checks. Its Liberty and Verilog models are not built yet.
+The circuit of this note is the device table gums::sabl_table in
+gums/netlist.tcl, with its widths under gums_wddlff_1/sabl in
+gums/sizing.tcl. In this release it exists as a schematic only, proved by
+scripts/wddlff_schematic.tcl (Section 7). The drawn gums_wddlff_1 of this
+release is still the 106-device register of the first plan, whose figures
+and findings are kept in the GUMS Design Review Record, Section 7, until the
+layout of the sense-amplifier table replaces it.
 
 
 1. Ports
@@ -46,8 +52,10 @@ ports.
      - Asynchronous reset, active low.
    * - VGND, VPWR
      - supply
-     - Ground and power. The cell ties its wells to them through its own
-       taps (Section 8), so it has no VNB or VPB port.
+     - Ground and power.
+   * - VNB, VPB
+     - supply
+     - P-well and n-well, tied by the kit's tap cells in the row.
    * - Q, Q_N
      - output
      - True and false outputs. Spacer during precharge, the captured pair
@@ -59,487 +67,494 @@ ports.
 
 D and D_N carry the spacer while CLK is high and rise monotonically to a
 valid pair while CLK is low. The pair is captured on the rising edge of CLK.
-Q and Q_N show the spacer during the whole precharge half-cycle and present
-the captured pair during the following evaluation half-cycle.
+Q and Q_N show the spacer during the precharge half-cycle and present the
+captured pair during the following evaluation half-cycle.
 
-The rising edge of the internal clock CK is followed by three intervals
-inside the precharge half-cycle. The state of each rail in every interval is
-listed below.
+The master evaluates shortly after CLK rises, while D and D_N still hold the
+pair, and stays resolved until some time after CLK falls. The slave
+evaluates while CLK is low and takes the master's pair, and its output
+NOR2s present it on Q and Q_N. The states of both stages in each half-cycle
+are listed below.
 
-.. list-table:: Clock windows
+.. list-table:: Stage states
    :header-rows: 1
-   :widths: 28 24 28 20
+   :widths: 24 38 38
 
-   * - Interval
-     - Master m_r
-     - Slave s_r
-     - Output Q_r
-   * - P0, CK rising to CKD1 rising
-     - closed, holds the captured bit
-     - discharged through P0B
-     - spacer, forced by CKQ_r
-   * - P1, CKD1 rising to CKD3 rising
-     - closed, held by its keeper
-     - loaded from x_r = m_r AND CKD1 AND CK
-     - spacer
-   * - P2, CKD3 rising to CLK falling
-     - cleared and held at 0
-     - holds
-     - spacer
-   * - E, CLK low
-     - follows D_r up from the spacer
-     - holds
-     - Q_r = s_r
+   * - Half-cycle
+     - Master
+     - Slave and outputs
+   * - CLK high (precharge)
+     - evaluates on CKM rising, resolves to D, D_N and holds
+     - precharged from CKS falling; Q and Q_N at the spacer
+   * - CLK low (evaluation)
+     - holds until CKM falls, then precharged
+     - evaluates on CKS rising, resolves to the master's pair and holds;
+       Q and Q_N show it
 
-Every internal node pair is at the spacer within every precharge half-cycle
-and makes one rising and one falling transition on one of its two rails in
-every cycle, whatever the data.
+A stage that has resolved ignores its inputs, and the keeper of its resolved
+rail holds it while those inputs return to the spacer, so the master does
+not follow D back to the spacer and the slave does not follow the master.
 
 
 3. Circuit
 ==========
 
-The cell has 106 devices: 44 in the clock column and 31 in each half. The
-prototype of the plan needed about 100. The circuit of the first schematic
-had 90, and the layout added 16 (Section 3.3).
+The table holds 60 devices, 36 nfets and 24 pfets: 20 in the clock column,
+4 bridge and tail devices on the centre line, and 18 in each rail.
 
-3.1 Clock column
-----------------
+3.1 Sense-amplifier stage
+-------------------------
 
-RST = NOT RESET_B, and the first clock stage is CKB = NOR(CLK, RST) with
-CK = NOT CKB, so that CK and CKB stay complementary in every state and a low
-RESET_B holds the cell in precharge. The delayed clocks come from CK through
-a chain of inverters, listed below with their place in the chain.
+Each stage is one differential circuit, listed below for one rail r of the
+master (prefix m) and of the slave (prefix s). Its stage node of rail r is
+mb_r or sb_r, the node under the cross-coupled nfet is mi_r or si_r, and the
+common node above the tail is mtl or stl.
 
-.. list-table:: Clock chain
+.. list-table:: Devices of one stage
    :header-rows: 1
-   :widths: 20 30 50
+   :widths: 24 76
 
-   * - Net
-     - Inverters after CK
-     - Use
-   * - CKD1B, CKD1
-     - 5, 6
-     - end of P0, start of P1
-   * - CKD2B, CKD2
-     - 7, 8
-     - points of the chain only
-   * - CKD3B, CKD3
-     - 13, 14
-     - master clear, end of P1
+   * - Device
+     - Function
+   * - precharge pfet
+     - pulls the stage node of each rail to VDD while the stage clock is
+       low
+   * - cross-coupled pair
+     - a pfet and an nfet per rail, gated by the other rail's stage node
+   * - input nfet
+     - from the inner node of its rail to the common node, gated by the
+       rail's input (D_r for the master, m_r for the slave)
+   * - keeper nfet
+     - in parallel with the input, gated by the rail's own output (m_r for
+       the master, Q_r for the slave)
+   * - bridge nfet
+     - between the two inner nodes, gate at VPWR
+   * - tail nfet
+     - from the common node to VGND, gated by the stage clock
 
-CK is driven by two inverters in parallel. P0B = NAND(CK, CKD1B) is low from
-CK rising until CKD1B falls, one inverter before CKD1 rises, and two nfet
-stacks in parallel pull it down.
+The master's outputs are m_r = NOT mb_r. When the tail turns on, the rail
+whose input is high discharges its stage node first, the cross-coupled pair
+completes the decision, and the keeper of that rail then holds it through
+its own output. The bridge pulls the other rail's inner node down as well, so
+both inner nodes and the common node are at 0 at the end of every
+evaluation. A stage whose inputs are both at the spacer has no path to the
+common node and does not resolve at all.
 
-3.2 One rail
-------------
+3.2 Clocks
+----------
 
-Each half holds one rail r (t for the true rail, f for the false rail). Its
-stages are listed below.
-
-.. list-table:: Stages of one rail
-   :header-rows: 1
-   :widths: 22 78
-
-   * - Stage
-     - Devices
-   * - master m_r
-     - a pfet from D_r gated by CK; a clear stack (CKD3 on m_r, CK at the
-       rail); a keeper pfet gated by xb_r
-   * - load gate
-     - xb_r = NAND(m_r, CKD1, CK), with m_r at the output end of the stack
-       and CK at the rail; x_r = NOT xb_r
-   * - slave
-     - sb_r = NAND(s_r, P0B) and s_r = NOT sb_r; an nfet gated by x_r pulls
-       sb_r low
-   * - reset
-     - an nfet gated by RS on s_r; a stack gated by RSB and CKD1 on sb_r
-   * - output clock
-     - CKQ_r, two inverters after CK
-   * - output
-     - Q_r = NOR(sb_r, CKQ_r), with CKQ_r at the rail end of the pfet stack
-       and an nfet gated by CKQ_r that clears the inner node of that stack
-
-The true half has RS = RST and RSB = VGND, the false half RS = VGND and
-RSB = RST, so each half carries a dummy copy of the other half's reset device
-with its gate held off.
-
-3.3 Departures from the plan
-----------------------------
-
-The plan allows another circuit that keeps its rules. The departures of
-gums_wddlff_1 and the reason for each are listed below.
-
-.. list-table:: Departures
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Part
-     - Reason
-   * - Master: one pfet pass gate, no latch
-     - The master only has to rise in evaluation, because the clear stack
-       returns it to 0 in every precharge. A pfet passes a full 1, and m_r is
-       held by the clear stack for the rest of the precharge. It stores a 1
-       without a static keeper only during P0, a fixed interval of the chain,
-       and the keeper pfet holds it while the load gate switches in P1. In a
-       schematic run at ss without the keeper, that coupling pulled m_r down
-       to 82 % of VDD.
-   * - Slave: set-reset pair, no open window
-     - P0B clears the slave and x_r loads it, so the slave needs no gate
-       that opens on CK and closes on CKD2. It closes when x_r falls as the
-       master is cleared from CKD3. P1 therefore runs from CKD1 to CKD3.
-   * - Output spacer from CKQ
-     - With CK, a register driven from another one saw its data fall while
-       its pass gate was closing, and the captured 1 drooped. CKQ is two
-       inverters later, so the pass gate is closed before the preceding
-       register's output falls.
-   * - Reset of the false rail on sb_f
-     - An hvt pfet on s_f of any width that the row allows cannot overpower
-       the nfet that holds s_f low. The nfet stack on sb_f wins, and its CKD1
-       device makes it act only once CKQ holds Q_N at 0. In a schematic run
-       at ss without it, Q_N rose to 1.08 V when RESET_B fell during an
-       evaluation that showed (1,0).
-   * - Reset device gated by CKD1 in both halves
-     - The dummy stack of the true half keeps the halves identical.
-   * - Output clock CKQ_r made in each half
-     - With one CKQ in the column, six clock nets had to cross the column to
-       reach both halves, one on each met1 track, and CLK and RESET_B had no
-       track left for their access points. With a pair of inverters in each
-       half, five nets cross and track R2 stays free in the column.
-   * - CKD1B five inverters after CK, not three
-     - The column's chain no longer drives the two output stages, so its
-       first stages are faster. With CKD1B three inverters after CK, P0B
-       stayed above 0.4 V in the function deck at tt and the slave was not
-       cleared. Two more inverters restore P0 to the length it had.
-   * - Two CK inverters and two P0B pull-down stacks
-     - CK crosses the whole cell with 16 fF of wiring and P0B with 9 fF. With
-       one of each, the extracted cell left P0B too high for too short a
-       time at tt to clear the slave, and Q and Q_N were both 1 in the second
-       evaluation.
-   * - RST inverter of 0.60 and 0.77 um
-     - RST carries 8 fF of wiring to both reset ties. With the chain's
-       0.42 um inverter, the extracted cell at ss showed the spacer only
-       1.3 ns after RESET_B fell.
-   * - Taps inside the cell, no VNB or VPB port
-     - The cell is wider than two tap reaches of 15 um (rules LU.2 and LU.3),
-       so placed between two kit tap cells it leaves its middle uncovered.
-       Its own taps tie the wells to VGND and VPWR, as in the kit's tap
-       cell, which has no VNB or VPB port either. This departs from the
-       template rule of Architecture and Specification, Section 3, which
-       allows no tap inside a cell.
-
-
-4. Rules of the Schematic Prototype
-===================================
-
-The three findings of the prototype (Design Review Record, Findings of the
-Schematic Prototype) are kept as follows.
-
-- P1: the CKD1 term of x_r is the gate of a device driven by CKD1 itself, and
-  P0 ends at CKD1B, before CKD1 rises, so the discharge is over before the
-  load starts.
-- P2: P1 runs from CKD1 to CKD3, eight inverters, and the rail that loads
-  reaches 90 % of VDD long before CKD3 rises.
-- P3: the clocked device of every stack sits at the rail end (clear stack,
-  load gate, slave NAND, reset stack, output pfet stack), and the inner node
-  of the output pfet stack, which kept its level while a bit repeated, is
-  cleared by an nfet gated by CKQ_r.
-
-scripts/wddlff_schematic.tcl checks these rules on the schematic written from
-the device table, with 0.5 fF from every internal node to VGND in place of
-the wiring. It runs a first gums_wddlff_1 fed with the order-4 de Bruijn
-sequence after four settling bits, whose outputs drive a second one with its
-own supply, over 16 cycles of 10 ns. The figures below are those that
-`tclsh scripts/wddlff_schematic.tcl -corner ss` and `-corner tt` printed for
-the device table of this release.
-
-.. list-table:: Schematic back-to-back run
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - ss_100C_1v60
-     - tt_025C_1v80
-   * - Function errors in 23 evaluations and 23 precharges
-     - 0
-     - 0
-   * - Supply charge per cycle
-     - 151.30 fC
-     - 171.24 fC
-   * - Charge spread, (max - min) / max
-     - 0.003 %
-     - 0.001 %
-   * - P1: CKD1 rising to x_r rising, least
-     - 249.6 ps
-     - 139.4 ps
-   * - P0B rising to x_r rising, least
-     - 160.1 ps
-     - 84.9 ps
-   * - P2: loading slave rail at CKD3 rising, least
-     - 99.0 %
-     - 98.4 %
-   * - Highest rail at a spacer interval
-     - 0.06 %
-     - 0.03 %
-
-These are schematic figures of the 106-device table. The spread and
-discharge rows of the specification are measured on the extracted netlist by
-a charge bench that is not built yet, so they stay open in signoff/pending.
-
-
-5. Reset
-========
-
-While RESET_B is low the outputs show the spacer in both clock phases, the
-master is cleared, and the slave holds (0,1), so the first evaluation after
-release presents a valid 0. The outputs during reset are listed below.
-
-.. list-table:: Outputs with RESET_B low
-   :header-rows: 1
-   :widths: 20 20 20 40
-
-   * - CLK
-     - Q
-     - Q_N
-     - State
-   * - 1
-     - 0
-     - 0
-     - spacer
-   * - 0
-     - 0
-     - 0
-     - spacer
-
-A release while CLK is high changes nothing until CLK falls. A release during
-evaluation ends a precharge that RESET_B started, and the first evaluation
-shows (0,1). A release 450 to 1170 ps before CLK rises at tt, or from 690 ps
-to at least 1200 ps at ss, lets CK fall for long enough for P0 to clear the
-slave but not for the master to take the data, and a register with feedback
-then stores the spacer. These windows were found on the extracted netlist by
-releasing toggles 60 to 1200 ps before the edge in steps of 30 ps. The
-Liberty recovery check of RESET_B against the rising edge of CLK covers this,
-and tests/wddlff.test keeps such a release as a listed miss until then.
-
-RST gates the NOR of the clock stage, so a low RESET_B holds CK high and no
-pass device conducts into a clear stack. The supply currents of the
-extracted cell held in reset are listed below, from the function deck of
-tests/wddlff.test, which bounds the difference at 1 uA.
-
-.. list-table:: VPWR current with RESET_B low, 22 to 82 ns
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Clock
-     - tt_025C_1v80
-     - ss_100C_1v60
-   * - CLK at 100 MHz, D and D_N taking turns
-     - 3.68 nA
-     - 3.17 nA
-   * - CLK stopped high, data at the spacer
-     - -0.14 nA
-     - -0.19 nA
-
-
-6. Timing Checks
-================
-
-Two checks go beyond those of a single-rail flop.
-
-The falling edges of D and D_N have a setup check against the falling edge of
-CLK. It is characterised as the latest return to the spacer for which neither
-master rail rises above 10 % of VDD from the old data once the master opens.
-
-A trial of the minimum CLK high width passes only when the pair is captured
-correctly and both master rails are below 10 % of VDD before CLK falls. A width
-found on correct capture alone can leave CK and CKD3 never high together, so
-the master is not cleared and the memory effect returns.
-
-
-7. Benches and Limits
-=====================
-
-The limits are those of the specification (Architecture and Specification,
-Section 7). The benches of the dual-rail register are listed below.
-
-.. list-table:: Benches
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Bench
-     - Figures
-   * - benches/rails.tcl
-     - cap_mismatch_pct from the extracted capacitance of Q and Q_N, and
-       skew_eval_ps and skew_pre_ps with 5 fF on each output
-   * - scripts/wddlff_schematic.tcl
-     - the rules of Section 4 on the schematic
-   * - charge bench
-     - spread and discharge over the 16-cycle run (not built yet)
-
-The discharge residual is the worse of two readings, as a share of VDD: the
-higher rail of each internal node pair during that pair's spacer interval,
-over every precharge half-cycle, and the shortfall below VDD of the m_r and
-s_r rails that carry the 1 at the instant the slave closes (CKD3 rising).
-
-
-8. Layout
-=========
-
-gums/wddlff.tcl draws one rail as a row of gate columns between diffusion
-contact columns, in u, the distance from the edge of the clock column, and
-places it twice: the true rail to the left of the column and the false rail
-mirrored to its right. The column holds the clock and reset devices and sits
-on the vertical centre line. Only the column and the pin names differ
-between the halves. The rail is ordered from the column outward as listed
+The clock is buffered once (CKB = NOT CLK, CK = NOT CKB) and then delayed by
+a chain of five inverters behind CK. The nets of the column are listed
 below.
 
-.. list-table:: Floorplan of one rail, from the column outward
+.. list-table:: Clock column
    :header-rows: 1
-   :widths: 25 75
+   :widths: 20 22 58
 
-   * - Group
+   * - Net
+     - Made by
+     - Use
+   * - CKB, CK
+     - two inverters from CLK
+     - CKB gates the CKM NAND2; CK drives the chain
+   * - c1, c2
+     - inverters 1 and 2 behind CK
+     - chain
+   * - CKS
+     - inverter 3 behind CK
+     - slave clock, high while CLK is low
+   * - c4, c5
+     - inverters 4 and 5 behind CK
+     - chain; c5 is the complement of CK six inverters late (CKD)
+   * - CKM
+     - NAND2(CKB, c5)
+     - master clock: CK OR CKD
+   * - RST
+     - inverter from RESET_B
+     - reset through the data and the output NOR2s
+
+CKM rises with CK and falls only when c5 has risen, five inverters after CK
+falls, so the master stays resolved while the slave, which starts to
+evaluate three inverters after CK falls, takes its pair. Both edges of CKS
+come from the same tap of the chain, so the slave's evaluation and precharge
+are delayed alike and the two clock-to-Q paths of each output can be
+matched.
+
+3.3 Output stage
+----------------
+
+Q = NOR(sb_t, RST) and Q_N = NOR(sb_f, RST). The pfet gated by RST is at the
+rail end of each NOR2's pfet stack, so the inner node of that stack (o_r)
+stays at VDD in every cycle and no series stack of the cell keeps a level
+that depends on the data.
+
+3.4 Reset
+---------
+
+Reset acts through the data and never fights a clocked device. RST forces Q
+and Q_N to 0 at once through the NOR2s, in either clock phase. In the master,
+the true input nfet has a series nfet gated by RESET_B at its common-node
+end, and the false rail's inner node has a parallel nfet to the common node
+gated by RST. Each rail carries the other rail's device as a dummy: the
+false input has a series nfet with its gate at VPWR, and the true inner node
+a parallel nfet with its gate at VGND. Every master evaluation while RESET_B
+is low therefore resolves to (0,1), whatever D and D_N carry, and the slave
+takes it when CLK falls, so the first evaluation after a release presents a
+valid 0. A register that stored the spacer instead would never leave it in a
+WDDL state machine with feedback.
+
+3.5 Device count
+----------------
+
+Section 4.3 of Architecture and Specification builds CKD with six
+inverters and CKM as an OR2 of CK and CKD, which is 64 devices with the rest
+of this table. Here CKM = NAND2(CKB, c5), which is the same function,
+because CKB is the complement of CK and c5 the complement of CKD. It saves
+the sixth inverter of the chain and the output inverter of the OR2, so the
+table has 60 devices. Every rule of Section 4.3 is kept: the stages, the
+slave clock from one tap of the chain, the output NOR2 with RST at the rail
+end, and reset through the data with mirrored dummies.
+
+The keeper of the slave is gated by the rail's own output, Q_r, because the
+slave has no inverter on its stage node. While RESET_B is low, Q and Q_N are
+both 0 and the slave's keepers are off, so a resolved slave holds its pair
+dynamically during reset. Nothing is read from the slave in reset, and the
+master resolves (0,1) again at every rising edge, so the pair that the
+outputs present after release does not depend on it.
+
+3.6 Widths
+----------
+
+The widths of gums_wddlff_1/sabl in gums/sizing.tcl are listed below. Every
+device that the table does not list here is 0.42 um wide.
+
+.. list-table:: Widths (um)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Devices
+     - nfet
+     - pfet
+   * - CKB inverter
+     - 0.64
+     - 0.64
+   * - CKS inverter
+     - 0.65
+     - 0.80
+   * - CKM NAND2
+     - 0.42
+     - 0.64
+   * - master cross-coupled pair
+     - 0.65
+     - 0.42
+   * - master input, reset series, keeper, reset parallel, tail
+     - 0.65
+     -
+   * - slave precharge
+     -
+     - 1.00
+   * - slave cross-coupled pair, input
+     - 0.65
+     - 0.42
+   * - slave tail
+     - 1.30
+     -
+   * - output NOR2, sb_r and RST devices
+     - 0.65 (sb_r), 0.42 (RST)
+     - 4.00
+
+The output NOR2's pfets are sized first, so that the pull-up of its two-pfet
+stack matches the pull-down of its nfet over the load range: at 4.00 um the
+clock-to-Q of Q grows by about the same amount on both edges between 5 fF
+and 20 fF (Section 7). The CKS inverter then sets the offset between the two
+paths. Its pfet drives the slave's evaluation (CLK falling to Q rising) and
+its nfet the slave's precharge (CLK rising to Q falling). The slave's
+precharge pfets and tail set the speed of the two edges. The master's
+devices are widened to 0.65 um so that it resolves well before a register
+feeding it returns its outputs to the spacer.
+
+The widths were chosen by runs of the back-to-back deck of Section 7 at
+both corners and both loads, and no search script is committed for them.
+
+
+4. Floorplan Estimate
+=====================
+
+scripts/floorplan.tcl counts the fingers of a device table at the row's
+widest nfet and pfet finger and estimates the cell's width at the packing of
+the kit's sky130_fd_sc_hd__dfrtp_1. It reads the widest fingers and the
+packing from the kit's own SPICE netlist and LEF: dfrtp_1 is 9.20 um wide
+and holds 14 nfets of at most 0.65 um and 14 pfets of at most 1.00 um, one
+finger each, so a finger takes 0.657 um of row. It refuses a table whose
+estimate exceeds 59 sites, the free span between two of the platform's tap
+cells. The estimates from `tclsh scripts/floorplan.tcl CELL ?CIRCUIT?` are
+listed below.
+
+.. list-table:: Floorplan estimates
+   :header-rows: 1
+   :widths: 34 12 14 14 13 13
+
+   * - Table
      - Devices
-   * - reset and slave
-     - reset stack (RSB, CKD1) and reset nfet (RS), inverter s_r, slave
-       NAND, load nfet
-   * - load gate
-     - NAND3 and inverter x_r
-   * - master
-     - keeper over the clear stack, pass pfet over the clear stack's CK
-       device; D_r at the pass pfet
-   * - output
-     - output clock pair, output NOR and the nfet on its inner node; Q_r at
-       the contact next to the cell edge
+     - nfet fingers
+     - pfet fingers
+     - Width
+     - Sites
+   * - gums_wddlff_1 sabl
+     - 60
+     - 37
+     - 36
+     - 24.31 um
+     - 53
+   * - gums_wddlff_1, drawn table
+     - 106
+     - 59
+     - 47
+     - 38.77 um
+     - 85 (refused)
+   * - gums_dffr_1
+     - 28
+     - 14
+     - 14
+     - 9.20 um
+     - 20
 
-The column runs from the RESET_B inverter and the NOR that makes CKB, through
-the two CK inverters and the chain, to CKD3. Most chain stages are drawn in
-pairs that share a supply contact, and the first gate of a pair takes its
-input on R2 across the pair's first output. Two breaks of the chain hold a
-tap column each (a ptap to VGND and an ntap to VPWR), so that no diffusion of
-the cell is 15 um or more from a tap when the cell sits between two kit tap
-cells. The implant bands along the cell edges stay whole over the taps, as
-in the kit's tap cell.
+The sense-amplifier table needs 53 sites at the kit's packing, one site
+more than the 52 sites of the kit pair's area (65.06 um2 over 2.72 um). The
+nfet row sets it, with 37 fingers against the 41 that fit in 59 sites. The
+estimate holds only at the kit's packing: gums_dffr_1 is drawn 30 sites
+wide by the present generator against 20 sites estimated, so the layout of
+this table must pack its devices as the kit does (Architecture and
+Specification, Section 5), about 1.5 times tighter than gums_dffr_1 is
+drawn.
 
-The wiring uses li1 in three lanes of the channel between the n and p rows
-(y = 0.97, 1.35 and 1.70 um) and met1 only on the router's tracks
-(y = 0.17 + 0.34k). Its met1 tracks are listed below.
 
-.. list-table:: met1 tracks
+5. Timing Checks
+================
+
+Besides setup, hold and the clock-to-Q arcs of a flop, the register has the
+checks listed below. Each is found on the schematic by scripts/
+wddlff_schematic.tcl (Section 7).
+
+.. list-table:: Timing checks
    :header-rows: 1
-   :widths: 12 10 39 39
+   :widths: 28 72
 
-   * - Track
-     - y (um)
-     - Clock column
-     - Rail
-   * - R0
-     - 0.51
-     - RST, to the reset ties at both edges
-     - sb_r, from the reset stack to the output NOR
-   * - R1
-     - 0.85
-     - CKD3
-     - CKD3, to the clear stack
-   * - R2
-     - 1.19
-     - free for the access points of CLK and RESET_B; CKB to the second CK
-       inverter, the inputs of the chain pairs, and CKD1B to the P0B NAND
-       and the CKD1 inverter
-     - s_r and x_r, each over a few columns
-   * - R3
-     - 1.53
-     - CKD1
-     - CKD1, then m_r, then CKQ_r
-   * - R4
-     - 1.87
-     - P0B
-     - P0B, then xb_r
-   * - R5
-     - 2.21
-     - CK
-     - CK, to the output clock pair
+   * - Check
+     - Trial
+   * - hold, register to register
+     - a register fed straight from another one, with the receiver's clock
+       later than the driver's; a trial passes when the receiver shows the
+       driver's bits one cycle later. The margin is the greatest lag at
+       which every trial up to it passes.
+   * - recovery of RESET_B
+     - a toggle (D = Q_N, D_N = Q) released before the rising edge of CLK
+       must show (0,1) at the edge, then (1,0) and (0,1) in the next two
+       evaluations
+   * - removal of RESET_B
+     - a toggle released at or after the rising edge must show (0,1) in
+       the evaluation of that cycle and (1,0) in the next
+   * - least CLK high width
+     - a toggle with one narrow CLK high phase must keep toggling, with the
+       master's resolved node below 10 % of VDD and both slave stage nodes
+       above 90 % of VDD when the slave starts to evaluate
+   * - least CLK low width
+     - a toggle with one narrow CLK low phase must keep toggling, with the
+       slave's resolved node below 10 % of VDD at the end of its evaluation
+       and both master stage nodes above 90 % of VDD when the master
+       evaluates again
+   * - setup of the spacer
+     - the latest return of D and D_N to the spacer against falling CLK
+       (case W4 of the Design Review Record); not characterised yet
 
-RS and RSB leave each rail on lanes L and H. At the left edge of the column
-RS meets RST on R0 and RSB runs down to VGND; at the right edge it is the
-other way round. CKB reaches the second CK inverter through a poly strap
-under the n row.
+A release before the edge leaves the master too little time to see valid
+data from a toggle that was held at the spacer, so the toggle can store the
+spacer. A release just after the edge, before CKM rises, lets the master
+evaluate the spacer or capture the pulse of Q_N that the slave shows for a
+moment after RST falls. A trial that only saw Q held at 0 would pass the
+lock-up at the spacer, so each trial checks the whole sequence.
 
-Every pin is on li1 and offers two on-track access points or more, which
-tests/generator.test counts from the LEF. The start of the column, its last
-break and the break before the output clock pair are set so that D and Q,
-their mirror images D_N and Q_N, and CLK and RESET_B all fall on the li1 x
-grid. The access points of the built cell are listed below.
 
-.. list-table:: Access points of gums_wddlff_1 (x, y in um)
+6. Discharge Readings
+=====================
+
+The discharge row of the specification is the worse of two readings, each
+taken once per cycle as a share of VDD. The first reads every data node at
+the end of the phase in which its stage resets it, against the level the
+circuit gives it then. The instants are the 50 % crossings of the internal
+clocks, listed below.
+
+.. list-table:: Reset reading
    :header-rows: 1
-   :widths: 20 80
+   :widths: 34 33 33
 
-   * - Pin
-     - Points
-   * - CLK
-     - (20.01, 1.19), (20.47, 1.19)
-   * - RESET_B
-     - (19.09, 1.19), (19.55, 1.19)
-   * - D, D_N
-     - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 54.97
-   * - Q, Q_N
-     - (1.15, 0.85), (1.15, 1.19); mirrored at x = 60.03
+   * - Nodes
+     - Instant
+     - Level
+   * - mb_t, mb_f; m_t, m_f
+     - CKM rising (end of the master's precharge)
+     - VDD; 0
+   * - mi_t, mi_f, mr_t, mr_f, mtl
+     - CKM falling (end of the master's evaluation)
+     - 0
+   * - sb_t, sb_f
+     - CKS rising (end of the slave's precharge)
+     - VDD
+   * - si_t, si_f, stl
+     - CKS falling (end of the slave's evaluation)
+     - 0
+   * - o_t, o_f
+     - CKS falling
+     - VDD
 
-The cell is 61.18 um (133 sites) wide, 166.41 um2, 2.56 times the area of the
-kit pair (figures gums_wddlff_1.area_um2 and area_ratio_wddlff_1 of `signoff
-run`). met1 covers 29.59 % of the area between the rails
-(scripts/met1_share.py on build/gds/gums_wddlff_1.gds), against 11.80 % for
-the kit's dfrtp_1 and 23.90 % for gums_dffr_1 by the same script. Most of it
-is the five clock tracks that cross the 26.64 um column and run on into the
-rails. The clock nets that cross the whole cell carry
-the most wiring in the extracted netlist: CK 15.67 fF, CKD3 10.66 fF, CKD1
-10.40 fF, P0B 9.26 fF and RST 7.99 fF.
+The second reads the stage nodes that each stage resolved at the instant the
+next stage samples them: the master's mb pair as the slave starts to
+evaluate (CKS rising), and the slave's sb pair at the end of its evaluation
+(CKS falling). The node that fell is read against 0 and the other against
+VDD. The nodes of the clock column carry no data and are not read.
 
-The rails figures of benches/rails.tcl on the netlist of `signoff extract`
-are listed below. Q and Q_N see the same wiring, because the halves are
-mirror images, which tests/generator.test checks layer by layer on the GDS.
 
-.. list-table:: Rails figures of gums_wddlff_1, 5 fF on Q and Q_N
+7. Schematic Study
+==================
+
+scripts/wddlff_schematic.tcl writes the CDL of the table, adds 0.5 fF from
+every internal node to VGND in place of the wiring, and runs ngspice at
+tt_025C_1v80 and ss_100C_1v60 with 5 fF on every output and a clock of 10
+ns with 50 ps slews. It is run as `tclsh scripts/wddlff_schematic.tcl
+-corner tt|ss -part PART`, and its parts are listed below.
+
+.. list-table:: Parts of the study
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 14 86
+
+   * - Part
+     - Run
+   * - run
+     - back-to-back 16-cycle run: the order-4 de Bruijn sequence after four
+       settling bits enters a first register, whose outputs drive the
+       measured one, which has its own supply. Function of every cycle, the
+       charge per cycle and its spread, the two discharge readings and the
+       clock-to-Q of both outputs.
+   * - heavy
+     - the same run with 20 fF on every output: function and clock-to-Q
+   * - hold
+     - the hold sweep of Section 5, receiver lag 0 to 800 ps
+   * - release
+     - the recovery and removal sweep of Section 5, release 1 ns before to
+       1 ns after the rising edge
+   * - phases
+     - a toggle with RESET_B pulled low and let go 2.5 ns into CLK high or
+       CLK low, four trials
+   * - stop
+     - a toggle with CLK held high for 1 us and later low for 1 us, sampled
+       every 100 ns; and a toggle held in reset through a rising edge and
+       into a CLK low phase of 1 us, released halfway through it, which must
+       show the spacer until the release, then (0,1), then toggle
+   * - high, low
+     - the least CLK high and CLK low widths of Section 5, 100 to 2000 ps
+
+The charge spread is given only when every cycle of the run shows the right
+pair in evaluation and the spacer in precharge, because a register frozen at
+one value draws the same charge in every cycle. Sweeps step at 25, 40 or
+100 ps and then at 5 or 10 ps and 1 ps between neighbours that differ.
+Trials run with a looser truncation error (trtol=1) and steps of up to 50
+ps, which moves a clock-to-Q by about 2 ps against the 5 ps steps of the run
+and heavy parts.
+
+The figures of the table of this release are listed below. Each comes from
+`tclsh scripts/wddlff_schematic.tcl -corner tt|ss -part PART` on the working
+tree of this release; tests/wddlff_schematic.test runs the same parts in CI
+and holds every limit of the study.
+
+.. list-table:: Schematic figures
+   :header-rows: 1
+   :widths: 46 18 18 18
 
    * - Figure
      - tt_025C_1v80
      - ss_100C_1v60
      - Limit
+   * - Function errors in 21 cycles (run)
+     - 0
+     - 0
+     - 0
+   * - Supply charge per cycle, mean
+     - 101.85 fC
+     - 89.28 fC
+     -
+   * - Charge spread, (max - min) / max
+     - 0.025 %
+     - 0.033 %
+     - 2 %
+   * - Reset reading, worst
+     - 0.90 %
+     - 1.49 %
+     - 10 %
+   * - Resolved reading, worst
+     - 1.51 %
+     - 1.60 %
+     - 10 %
    * - CLK falling to Q rising, to Q_N rising
-     - 591.214 ps, 591.214 ps
-     - 923.346 ps, 923.346 ps
+     - 391.1 ps, 391.1 ps
+     - 607.9 ps, 607.9 ps
      -
    * - CLK rising to Q falling, to Q_N falling
-     - 414.234 ps, 414.234 ps
-     - 661.418 ps, 661.419 ps
+     - 393.3 ps, 393.3 ps
+     - 603.3 ps, 603.3 ps
      -
-   * - skew_eval_ps
-     - 0.000
-     - 0.000
-     - 2
-   * - skew_pre_ps
-     - 0.001
-     - 0.001
-     - 2
-   * - Wiring of Q and of Q_N
-     - 0.4582 fF, 0.4582 fF
-     - 0.4582 fF, 0.4582 fF
+   * - Clock-to-Q imbalance, worse output
+     - 0.58 %
+     - 0.75 %
+     - 2.5 %
+   * - The same two delays and imbalance at 20 fF
+     - 452.6 ps, 451.5 ps, 0.24 %
+     - 695.4 ps, 689.9 ps, 0.79 %
+     - 2.5 %
+   * - Hold margin, receiver lag
+     - 224 ps
+     - 350 ps
+     - > 0
+   * - Recovery time of RESET_B
+     - 208 ps
+     - 309 ps
      -
-   * - cap_mismatch_pct
-     - 0.0000
-     - 0.0000
-     - 1
+   * - Removal time of RESET_B
+     - 74 ps
+     - 115 ps
+     -
+   * - Reset in each clock phase, failing trials
+     - 0
+     - 0
+     - 0
+   * - CLK stopped high and low for 1 us, wrong samples
+     - 0
+     - 0
+     - 0
+   * - Least CLK high width
+     - 191 ps
+     - 279 ps
+     -
+   * - Least CLK low width
+     - 696 ps
+     - 1093 ps
+     -
 
-These figures come from the bench rails_wddlff_1 of `signoff run
-signoff/gums.toml`. The load slope of Q at tt is 18.32 ps/fF between 5 and
-7 fF, and 2 fF more on Q_N alone moves the signed skew_eval by -36.63 ps,
-as tests/rails.test checks. The planted fault rail_detour (2 um of met1 on
-Q only) raises cap_mismatch_pct to 61.9 % in the faults check of the same
-run.
+At both corners the recovery time is set by the first check of its trial:
+the release must leave Q_N above 90 % of VDD at the rising edge. The nearest
+failing releases, 207 ps before the edge at tt and 308 ps at ss, show Q_N at
+1.618 V and 1.438 V there, just short of 1.620 V and 1.440 V.
 
-The clock-to-Q delays are long, because CK, the output clocks and the chain
-drive their wiring with small inverters. Sizing them for the extracted cell
-belongs to the clock-to-Q bench of the cell, which is not built yet.
+The charge per cycle compares with a mean of 103 fC and a worst cycle of
+124 fC for the kit pair, from the review of the plan. The 2.5 % limit of
+the imbalance is the target of the sizing (Architecture and Specification,
+Section 4.2) on the schematic, half of the 5 % row of the specification,
+which applies to the extracted cell. The hold margin is how far the
+receiving register's clock may lag the driving register's, which is the
+same as the driving register's clock arriving that much early; a driving
+register whose clock arrives late only gives the receiver more time. The
+least CLK low width is longer than the high width, because the master must
+be precharged within it and CKM falls only five inverters after CK.
+
+These are schematic figures. The rows of the specification are measured on
+the extracted netlist of the drawn cell, so they stay open in
+signoff/pending until the sense-amplifier table is drawn.

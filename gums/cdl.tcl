@@ -89,9 +89,9 @@ proc gums::cdl_device_line {cell device} {
 
 # The text of a cell from a given list of device dicts. gums::cdl_text
 # feeds it the cell's own table; tests feed it altered copies.
-proc gums::cdl_devices_text {cell devices} {
-    set ports [gums::ports $cell]
-    set directions [gums::port_directions $cell]
+proc gums::cdl_devices_text {cell devices {circuit ""}} {
+    set ports [gums::ports $cell $circuit]
+    set directions [gums::port_directions $cell $circuit]
 
     set pininfo {}
     foreach port $ports {
@@ -125,14 +125,14 @@ proc gums::cdl_devices_text {cell devices} {
     return $text
 }
 
-proc gums::cdl_text {cell} {
-    return [gums::cdl_devices_text $cell [gums::netlist $cell]]
+proc gums::cdl_text {cell {circuit ""}} {
+    return [gums::cdl_devices_text $cell [gums::netlist $cell $circuit] $circuit]
 }
 
 # The text is built in full before the file is opened, so a refused device
 # leaves no partial file behind.
-proc gums::write_cdl {cell path} {
-    set text [gums::cdl_text $cell]
+proc gums::write_cdl {cell path {circuit ""}} {
+    set text [gums::cdl_text $cell $circuit]
     file mkdir [file dirname $path]
     set channel [open $path w]
     fconfigure $channel -translation lf

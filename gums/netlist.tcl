@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# netlist.tcl    Device tables of the dff family
+# netlist.tcl    Device tables and ports of every cell
 # ----------------------------------------------------------------------------
 
 namespace eval gums {
@@ -18,17 +18,25 @@ namespace eval gums {
 # LU.3), so it carries its own taps, and its wells are its supplies: like
 # the kit's tap cell it has no VNB or VPB port.
 
-proc gums::ports {cell} {
-    switch -glob -- $cell {
-        gums_dffr_*   { return {CLK D RESET_B VGND VNB VPB VPWR Q} }
-        gums_wddlff_* { return {CLK D D_N RESET_B VGND VPWR Q Q_N} }
-        default       { error "gums: no port list for cell '$cell'" }
+# CIRCUIT names a second table of a cell: sabl is the sense-amplifier
+# register that replaces the drawn gums_wddlff table, studied as a
+# schematic before it is drawn.
+proc gums::ports {cell {circuit ""}} {
+    switch -glob -- $circuit/$cell {
+        /gums_dffr_*       { return {CLK D RESET_B VGND VNB VPB VPWR Q} }
+        /gums_wddlff_*     { return {CLK D D_N RESET_B VGND VPWR Q Q_N} }
+        sabl/gums_wddlff_* { return {CLK D D_N RESET_B VGND VNB VPB VPWR Q Q_N} }
+        default            { error "gums: no port list for cell '$cell'[gums::circuit_text $circuit]" }
     }
 }
 
-proc gums::port_directions {cell} {
+proc gums::circuit_text {circuit} {
+    return [expr {$circuit eq "" ? "" : ", circuit '$circuit'"}]
+}
+
+proc gums::port_directions {cell {circuit ""}} {
     set dirs {}
-    foreach port [gums::ports $cell] {
+    foreach port [gums::ports $cell $circuit] {
         switch -- $port {
             VPWR - VPB  { dict set dirs $port {inout power} }
             VGND - VNB  { dict set dirs $port {inout ground} }
@@ -209,10 +217,100 @@ proc gums::wddlff_table {} {
     return $table
 }
 
+# ----------------------------------------------------------------------------
+# Dual-rail register, sense-amplifier stages
+# ----------------------------------------------------------------------------
+
+# Clock column. CKS, three inverters behind CK, is high while CLK is low and
+# clocks the slave. CKM = NAND(CKB, c5) = CK OR CKD with CKD = NOT c5, six
+# inverters behind CK: it rises with CK and falls five inverters after CK,
+# so the master stays resolved while the slave evaluates. The NAND takes the
+# place of an OR2 on CKD and saves the sixth inverter and the OR2's inverter.
+proc gums::sabl_clock_table {} {
+    return {
+        MN_rst   n  RST    RESET_B  VGND   rst_n
+        MP_rst   p  RST    RESET_B  VPWR   rst_p
+
+        MN_ckb   n  CKB    CLK      VGND   ckb_n
+        MP_ckb   p  CKB    CLK      VPWR   ckb_p
+        MN_ck    n  CK     CKB      VGND   ck_n
+        MP_ck    p  CK     CKB      VPWR   ck_p
+
+        MN_c1    n  c1     CK       VGND   chain_n
+        MP_c1    p  c1     CK       VPWR   chain_p
+        MN_c2    n  c2     c1       VGND   chain_n
+        MP_c2    p  c2     c1       VPWR   chain_p
+        MN_cks   n  CKS    c2       VGND   cks_n
+        MP_cks   p  CKS    c2       VPWR   cks_p
+        MN_c4    n  c4     CKS      VGND   chain_n
+        MP_c4    p  c4     CKS      VPWR   chain_p
+        MN_c5    n  c5     c4       VGND   chain_n
+        MP_c5    p  c5     c4       VPWR   chain_p
+
+        MN_ckmb  n  CKM    CKB      nm     ckm_n
+        MN_ckmd  n  nm     c5       VGND   ckm_n
+        MP_ckmb  p  CKM    CKB      VPWR   ckm_p
+        MP_ckmd  p  CKM    c5       VPWR   ckm_p
+    }
+}
+
+# One rail. @ is the rail letter, ~ the other rail's, DATA and OUT its pins.
+# RSER gates the series reset nfet of the input and RPAR the parallel one on
+# the inner node: RESET_B and VGND on the true rail, VPWR and RST on the
+# false rail, so each rail carries the other's device as a dummy.
+proc gums::sabl_half_table {} {
+    return {
+        MP_mpre_@  p  mb_@   CKM    VPWR   mpre_p
+        MP_mx_@    p  mb_@   mb_~   VPWR   mx_p
+        MN_mx_@    n  mb_@   mb_~   mi_@   mx_n
+        MN_min_@   n  mi_@   DATA   mr_@   min_n
+        MN_mrs_@   n  mr_@   RSER   mtl    mrs_n
+        MN_mkp_@   n  mi_@   m_@    mtl    mkp_n
+        MN_mrp_@   n  mi_@   RPAR   mtl    mrp_n
+        MN_mo_@    n  m_@    mb_@   VGND   mo_n
+        MP_mo_@    p  m_@    mb_@   VPWR   mo_p
+
+        MP_spre_@  p  sb_@   CKS    VPWR   spre_p
+        MP_sx_@    p  sb_@   sb_~   VPWR   sx_p
+        MN_sx_@    n  sb_@   sb_~   si_@   sx_n
+        MN_sin_@   n  si_@   m_@    stl    sin_n
+        MN_skp_@   n  si_@   OUT    stl    skp_n
+
+        MP_or_@    p  o_@    RST    VPWR   nor_p
+        MP_oq_@    p  OUT    sb_@   o_@    nor_p
+        MN_oq_@    n  OUT    sb_@   VGND   nor_n
+        MN_or_@    n  OUT    RST    VGND   norr_n
+    }
+}
+
+# Bridges and tails, shared by the rails
+proc gums::sabl_centre_table {} {
+    return {
+        MN_mbr   n  mi_t   VPWR     mi_f   mbr_n
+        MN_mtl   n  mtl    CKM      VGND   mtl_n
+        MN_sbr   n  si_t   VPWR     si_f   sbr_n
+        MN_stl   n  stl    CKS      VGND   stl_n
+    }
+}
+
+proc gums::sabl_table {} {
+    set table [concat [gums::sabl_clock_table] [gums::sabl_centre_table]]
+    foreach rail {t f} other {f t} data {D D_N} out {Q Q_N} \
+            series {RESET_B VPWR} parallel {VGND RST} {
+        set map [list @ $rail ~ $other DATA $data OUT $out RSER $series RPAR $parallel]
+        foreach {name type drain gate source key} [gums::sabl_half_table] {
+            lappend table {*}[lmap field [list $name $type $drain $gate $source] {
+                string map $map $field
+            }] $key
+        }
+    }
+    return $table
+}
+
 # Bulk net of a device type: the well port, or the supply where the cell
 # has no well port
-proc gums::bulk {cell type} {
-    set ports [gums::ports $cell]
+proc gums::bulk {cell type {circuit ""}} {
+    set ports [gums::ports $cell $circuit]
     if {$type eq "n"} {
         return [expr {"VNB" in $ports ? "VNB" : "VGND"}]
     }
@@ -220,20 +318,23 @@ proc gums::bulk {cell type} {
 }
 
 # The table of a cell with its widths filled in: a list of dicts.
-proc gums::netlist {cell} {
+proc gums::netlist {cell {circuit ""}} {
     variable gate_length
-    switch -glob -- $cell {
-        gums_dffr_*   { set table [gums::dffr_table] }
-        gums_wddlff_* { set table [gums::wddlff_table] }
-        default       { error "gums: no device table for cell '$cell'" }
+    switch -glob -- $circuit/$cell {
+        /gums_dffr_*       { set table [gums::dffr_table] }
+        /gums_wddlff_*     { set table [gums::wddlff_table] }
+        sabl/gums_wddlff_* { set table [gums::sabl_table] }
+        default {
+            error "gums: no device table for cell '$cell'[gums::circuit_text $circuit]"
+        }
     }
-    set widths [gums::widths $cell]
+    set widths [gums::widths [gums::sizing_name $cell $circuit]]
     set devices {}
     foreach {name type drain gate source key} $table {
         if {![dict exists $widths $key]} {
             error "gums: $cell has no width '$key' in gums/sizing.tcl"
         }
-        set bulk [gums::bulk $cell $type]
+        set bulk [gums::bulk $cell $type $circuit]
         lappend devices [dict create name $name type $type \
             d $drain g $gate s $source b $bulk \
             w [dict get $widths $key] l $gate_length]
@@ -241,8 +342,13 @@ proc gums::netlist {cell} {
     return $devices
 }
 
-proc gums::device {cell name} {
-    foreach device [gums::netlist $cell] {
+# Entry of a cell's table in gums/sizing.tcl
+proc gums::sizing_name {cell circuit} {
+    return [expr {$circuit eq "" ? $cell : "$cell/$circuit"}]
+}
+
+proc gums::device {cell name {circuit ""}} {
+    foreach device [gums::netlist $cell $circuit] {
         if {[dict get $device name] eq $name} { return $device }
     }
     error "gums: $cell has no device '$name'"

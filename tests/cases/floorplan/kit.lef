@@ -1,0 +1,8 @@
+MACRO nokit_a
+  CLASS CORE ;
+  SIZE 1.380 BY 2.720 ;
+END nokit_a
+MACRO nokit_garbled
+  CLASS CORE ;
+  SIZE wide BY 2.720 ;
+END nokit_garbled

@@ -28,10 +28,14 @@ The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 ar
 gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
 Its datasheet is doc/datasheets/gums_dffr_1.md.
 
-gums_wddlff_1 has 106 devices against the 68 of the kit pair.
+The drawn gums_wddlff_1 has 106 devices against the 72 of the kit pair (28 in each dfrtp_1 and 8 in each and2b_1, in the kit's SPICE netlist).
 It is 61.18 um (133 sites) wide, 2.56 times the area of the kit pair (65.06 um2), as reported by `signoff run signoff/gums.toml` (figure gums_wddlff_1.area_um2).
-It carries its own taps, because it is wider than two tap reaches of 15 um, so its wells are tied to VGND and VPWR inside and it has no VNB or VPB port.
-Its circuit, floorplan and figures are in doc/wddlff.rst; its Liberty and Verilog models are not built yet.
+It carries its own taps, because it is wider than two tap reaches of 15 um, so its wells are tied to VGND and VPWR inside and it has no VNB or VPB port, and it cannot be placed between the platform's tap cells.
+Its figures are kept in doc/design_review.rst, Section 7; its Liberty and Verilog models are not built.
+
+It is being replaced by a master-slave pair of sense-amplifier stages of 60 devices, described in doc/wddlff.rst.
+That circuit exists as a schematic, which scripts/wddlff_schematic.tcl proves at both corners: at tt its charge spread is 0.025 %, its clock-to-Q imbalance 0.58 % at 5 fF and 0.24 % at 20 fF, and it draws 101.85 fC a cycle.
+scripts/floorplan.tcl estimates it at 24.31 um, 53 sites, at the kit's packing of dfrtp_1, against the 52 sites of the kit pair's area.
 
 ## 2. Layout
 
@@ -54,7 +58,7 @@ The met1 jumpers of nets that are not pins (MB on track MN, p2 on track MP) are 
 Pins are on li1.
 Every pin offers at least two on-track access points, where an mcon fits in the pin's li1 at a crossing of the li1 x grid (0.23 + 0.46i) and a met1 track (y = 0.17 + 0.34k), and a met1 pad of 0.29 by 0.23 um in either direction keeps 0.14 um from every met1 shape of another net.
 In gums_dffr_1, RESET_B also carries met1 of its own on track MP, which holds further access points.
-The access points of gums_dffr_1, as counted from its LEF by the generator test, are listed below; those of gums_wddlff_1 are in doc/wddlff.rst, Section 8.
+The access points of gums_dffr_1, as counted from its LEF by the generator test, are listed below; those of the drawn gums_wddlff_1 are in doc/design_review.rst, Section 7.
 
 | Pin | Access points (x, y in um) |
 |---|---|
@@ -63,7 +67,7 @@ The access points of gums_dffr_1, as counted from its LEF by the generator test,
 | RESET_B | twelve on track MP from x 5.29 to 10.35, and (10.81, 1.87) |
 | Q | (13.57, 1.19), (13.57, 1.53) |
 
-gums_wddlff_1 is drawn by gums/wddlff.tcl as one rail placed twice, mirrored about a clock column on the centre line, and its met1 runs only on the router's tracks (doc/wddlff.rst, Section 8).
+The drawn gums_wddlff_1 is made by gums/wddlff.tcl as one rail placed twice, mirrored about a clock column on the centre line, and its met1 runs only on the router's tracks.
 scripts/met1_share.py gives the share of the area between the rails that met1 covers, listed below for the GDS files that `make` writes and for dfrtp_1 in the kit's GDS.
 
 | Cell | met1 share |
@@ -192,7 +196,7 @@ Those marked planned do not exist yet.
 | Folder | Contents |
 |---|---|
 | gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader and SPICE port reader shared by the scripts, char/ and benches/ |
-| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic run of the dual-rail register), met1_share.py (met1 share between the rails) |
+| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic study of the sense-amplifier register), floorplan.tcl (finger count and width estimate of a device table), met1_share.py (met1 share between the rails) |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
 | benches/ | specification benches and their measurement procedures |
