@@ -371,7 +371,9 @@ findings below. Each changed the circuit or the template of the drawn cell
 The drawn gums_wddlff_1 met the charge figures on its extracted netlist
 (Section 7), but it failed the row it had to sit in. Architecture and
 Specification, Section 4.3, was therefore changed to a master-slave pair of
-sense-amplifier stages, and the change was reviewed once. D1 to D4 concern
+sense-amplifier stages. The Design Review of the GUMS Plan records one
+reading of that change, by one reviewer with the requirements and the
+changed plan, which gave the nine findings below. D1 to D4 concern
 the drawn cell and S1 to S5 the new circuit. Each is listed below with the
 fix and what covers it in this release, in which the new circuit is a
 schematic (doc/wddlff.rst).

@@ -474,7 +474,7 @@ and holds every limit of the study.
      - tt_025C_1v80
      - ss_100C_1v60
      - Limit
-   * - Function errors in 21 cycles (run)
+   * - Function errors in 22 cycles (run)
      - 0
      - 0
      - 0

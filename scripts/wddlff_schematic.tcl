@@ -787,9 +787,9 @@ proc schematic::analyse_run {vectors vdd} {
         error "the run holds [llength $phases] clock cycles, [expr {$count + 3}] expected"
     }
 
-    # Function of every cycle
-    set expected [lmap n [schematic::indices $count] {schematic::expected_bit $n}]
-    set problems [schematic::function_errors $vectors $vdd [lrange $phases 0 $count] \
+    # Function of every cycle up to the last counted one, cycle COUNT
+    set expected [lmap n [schematic::indices [expr {$count + 1}]] {schematic::expected_bit $n}]
+    set problems [schematic::function_errors $vectors $vdd [lrange $phases 0 $count+1] \
                       $expected v(q2) v(q2n)]
     dict set figures function_errors [llength $problems]
     dict set figures function_problems $problems

@@ -458,9 +458,9 @@ test schematic-9.3 {the first counted cycle is in the spread, the last settling 
          [format %.3f [dict get [analyse {charges {5 50.0}}] charge_spread_pct]]
 } -result {2.500 0.000}
 
-test schematic-9.4 {a wrong bit in the last checked cycle gives no spread} -body {
+test schematic-9.4 {a wrong bit in the last counted cycle, 21, gives no spread} -body {
     set outputs $run_bits
-    lset outputs 20 [expr {1 - [lindex $outputs 20]}]
+    lset outputs 21 [expr {1 - [lindex $outputs 21]}]
     set figures [analyse [list outputs $outputs]]
     list [dict get $figures function_errors] [dict exists $figures charge_spread_pct]
 } -result {4 0}
