@@ -14,26 +14,8 @@ proc char::at {what body} {
 }
 
 proc char::lef_area {lef cell} {
-    if {![file isfile $lef]} {
-        error "no LEF $lef"
-    }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "MACRO"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            lassign $words - width by height
-            if {$by ne "BY" || ![string is double -strict $width] || ![string is double -strict $height]} {
-                error "LEF $lef has a SIZE line that does not read: $line"
-            }
-            return [expr {$width * $height}]
-        }
-    }
-    error "LEF $lef has no SIZE for $cell"
+    lassign [gums::lef_size $lef $cell] width height
+    return [expr {$width * $height}]
 }
 
 proc char::mean {values} {

@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 
 set char_dir [file dirname [file normalize [info script]]]
-source [file join [file dirname $char_dir] gums spice.tcl]
+foreach part {spice lef} {
+    source [file join [file dirname $char_dir] gums $part.tcl]
+}
 foreach part {family grid spice trial scenario arcs bisect constraint leakage cell liberty between} {
     source [file join $char_dir $part.tcl]
 }

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizing netlist} {
+foreach part {sizing netlist lef} {
     source [file join $root gums $part.tcl]
 }
 
@@ -56,25 +56,11 @@ proc floorplan::kit_devices {text cell} {
     error "subcircuit $cell has no .ends"
 }
 
-# Width in um of CELL from the SIZE line of its LEF macro.
-proc floorplan::kit_width {text cell} {
-    set macro [string first "MACRO $cell\n" $text]
-    if {$macro < 0} {
-        error "no macro $cell"
-    }
-    set end [string first "END $cell" $text $macro]
-    set body [string range $text $macro $end]
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> width height]} {
-        error "macro $cell has no readable SIZE"
-    }
-    return [expr {double($width)}]
-}
-
 # Packing of the kit cell: its widest nfet and pfet, taken as the row's
 # widest finger, and its width over its larger finger count.
 proc floorplan::kit_packing {spice lef cell} {
+    set width [lindex [gums::lef_size $lef $cell] 0]
     set devices [floorplan::kit_devices [floorplan::read_text $spice] $cell]
-    set width [floorplan::kit_width [floorplan::read_text $lef] $cell]
     foreach type {n p} {
         if {[llength [dict get $devices $type]] == 0} {
             error "$cell has no ${type}fet"

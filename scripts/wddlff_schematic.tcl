@@ -754,8 +754,8 @@ proc schematic::output_delays {vectors vdd phases cycles bits name} {
     if {[llength $rises] == 0} {
         error "$name carries no 1 in the measured cycles"
     }
-    return [list [expr {[tcl::mathfunc::sum {*}$rises 0.0] / [llength $rises]}] \
-                 [expr {[tcl::mathfunc::sum {*}$falls 0.0] / [llength $falls]}]]
+    return [list [expr {[tcl::mathop::+ 0.0 {*}$rises] / [llength $rises]}] \
+                 [expr {[tcl::mathop::+ 0.0 {*}$falls] / [llength $falls]}]]
 }
 
 # 0 to COUNT - 1
@@ -765,14 +765,6 @@ proc schematic::indices {count} {
         lappend list $i
     }
     return $list
-}
-
-proc tcl::mathfunc::sum {args} {
-    set total 0.0
-    foreach value $args {
-        set total [expr {$total + $value}]
-    }
-    return $total
 }
 
 # Every figure of the back-to-back run.
@@ -824,7 +816,7 @@ proc schematic::analyse_run {vectors vdd} {
 
     # Charge, given only when every cycle is right
     dict set figures charges_fc [lmap charge $charges {expr {$charge * 1e15}}]
-    dict set figures charge_mean_fc [expr {[tcl::mathfunc::sum {*}$charges] / [llength $charges] * 1e15}]
+    dict set figures charge_mean_fc [expr {[tcl::mathop::+ 0.0 {*}$charges] / [llength $charges] * 1e15}]
     if {[llength $problems] == 0} {
         dict set figures charge_spread_pct [schematic::spread_pct $charges]
     }

@@ -3,7 +3,9 @@
 # write_datasheet.tcl    One-page datasheet of a flop from its views
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] gums liberty.tcl]
+foreach part {liberty lef} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] gums $part.tcl]
+}
 
 namespace eval datasheet {
     variable usage "usage: tclsh scripts/write_datasheet.tcl -typical LIB -slow LIB\
@@ -57,37 +59,10 @@ proc datasheet::read_text {path what} {
 
 # Width and height in um of the macro's SIZE statement.
 proc datasheet::lef_size {path cell} {
-    set text [datasheet::read_text $path "LEF file"]
-    set macros 0
-    set inside 0
-    set sizes {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "MACRO" && [lindex $words 1] eq $cell} {
-            incr macros
-            set inside 1
-        } elseif {$inside && [lindex $words 0] eq "END" && [lindex $words 1] eq $cell} {
-            set inside 0
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            lappend sizes $line
-        }
+    if {[catch {gums::lef_size $path $cell} size]} {
+        datasheet::fail $size
     }
-    if {$macros != 1} {
-        datasheet::fail "$path holds $macros macros $cell, not one"
-    }
-    if {$inside} {
-        datasheet::fail "$path macro $cell is never closed"
-    }
-    if {[llength $sizes] != 1} {
-        datasheet::fail "$path macro $cell has [llength $sizes] SIZE lines, not one"
-    }
-    set line [lindex $sizes 0]
-    if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $line -> width height]
-        || ![gums::liberty_is_number $width] || ![gums::liberty_is_number $height]
-        || $width <= 0 || $height <= 0} {
-        datasheet::fail "$path macro $cell has a bad SIZE line '[string trim $line]'"
-    }
-    return [list $width $height]
+    return $size
 }
 
 # The rows of a spec/values.csv that signoff leaves, as a dict keyed by row

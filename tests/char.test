@@ -10,6 +10,7 @@ foreach part {family grid spice trial scenario arcs bisect constraint leakage ce
     source [file join $root char $part.tcl]
 }
 source [file join $root gums spice.tcl]
+source [file join $root gums lef.tcl]
 source [file join $root gums liberty.tcl]
 if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set pdk $env(PDK_ROOT)
@@ -192,7 +193,7 @@ test char-2.11 {area from the LEF SIZE} -body {
 
 test char-2.12 {a LEF without the cell fails} -body {
     char::lef_area [file join $root lef gums_dffr_1.lef] gums_dffr_2
-} -returnCodes error -match glob -result {*no SIZE for gums_dffr_2*}
+} -returnCodes error -match glob -result {*holds 0 macros gums_dffr_2, not one}
 
 test char-2.13 {the centre of a grid cell is the mean of its corners} -body {
     char::centre_value {1 2 3 4 5 6} 3 0 1

@@ -14,7 +14,6 @@ set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set kit [floorplan::kit_packing [file join $library spice sky130_fd_sc_hd.spice] \
              [file join $library lef sky130_fd_sc_hd.lef] sky130_fd_sc_hd__dfrtp_1]
 set spice [floorplan::read_text [file join $cases kit.spice]]
-set lef   [floorplan::read_text [file join $cases kit.lef]]
 
 # COUNT devices of TYPE, each WIDTH wide.
 proc devices {type count width} {
@@ -63,13 +62,21 @@ test floorplan-1.6 {a missing subcircuit fails} -body {
 } -returnCodes error -result {no subcircuit nokit_none}
 
 test floorplan-1.7 {a SIZE that is no number fails} -body {
-    floorplan::kit_width $lef nokit_garbled
-} -returnCodes error -result {macro nokit_garbled has no readable SIZE}
+    floorplan::kit_packing [file join $cases kit.spice] [file join $cases kit.lef] nokit_garbled
+} -returnCodes error -match glob -result {*kit.lef macro nokit_garbled has a bad SIZE line 'SIZE wide BY 2.720 ;'}
 
 test floorplan-1.8 {a missing macro and a missing file fail} -body {
-    list [catch {floorplan::kit_width $lef nokit_none} a] $a \
-         [catch {floorplan::read_text [file join $cases nothere.lef]} b] [string match "no file *nothere.lef" $b]
-} -result {1 {no macro nokit_none} 1 1}
+    list [catch {floorplan::kit_packing [file join $cases kit.spice] [file join $cases kit.lef] nokit_unknown} a] \
+         [string match "*kit.lef holds 0 macros nokit_unknown, not one" $a] \
+         [catch {floorplan::read_text [file join $cases nothere.spice]} b] [string match "no file *nothere.spice" $b]
+} -result {1 1 1 1}
+
+test floorplan-1.9 {a macro with two SIZE lines, and one never closed, fail} -body {
+    list [catch {gums::lef_size [file join $cases kit.lef] nokit_twice} a] \
+         [string match "*kit.lef macro nokit_twice has 2 SIZE lines, not one" $a] \
+         [catch {gums::lef_size [file join $cases kit.lef] nokit_open} b] \
+         [string match "*kit.lef macro nokit_open is never closed" $b]
+} -result {1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Fingers and estimate

@@ -195,7 +195,7 @@ Those marked planned do not exist yet.
 
 | Folder | Contents |
 |---|---|
-| gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader and SPICE port reader shared by the scripts, char/ and benches/ |
+| gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader, SPICE port reader and LEF size reader shared by the scripts, char/ and benches/ |
 | scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic study of the sense-amplifier register), floorplan.tcl (finger count and width estimate of a device table), met1_share.py (met1 share between the rails) |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
