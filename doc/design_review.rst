@@ -17,8 +17,10 @@ schematic prototype of the register then gave three findings against the
 specification, and drawing it gave two findings of the layout. The drawn
 register could not be placed in a row with the platform's tap cells, so the
 circuit was replaced by a master-slave pair of sense-amplifier stages, and a
-review of that change gave nine more findings. This record keeps every
-finding with the fix adopted and the test or sign-off run that covers it.
+review of that change gave nine more findings. A count of the new table's
+columns and of the nets that its floorplan must carry across the clock
+column gave two more. This record keeps every finding with the fix adopted
+and the test or sign-off run that covers it.
 
 Findings R2, R8, W5, X2, P1 and P2 were about the delay-chain windows of the
 first circuit and no longer apply to the sense-amplifier circuit. P3, X3,
@@ -395,11 +397,12 @@ schematic (doc/wddlff.rst).
        template allows no tap inside a cell.
      - The sense-amplifier circuit, at most 59 sites, packed as the kit
        packs dfrtp_1.
-     - tests/floorplan.test: the sense-amplifier table estimates at 53
+     - tests/floorplan.test: the sense-amplifier table estimates at 55
        sites (floorplan-3.1) and the drawn table is refused at 85
-       (floorplan-3.2). The drawn cell stays open in the pending row
-       cell:gums_wddlff_1:template until the layout issue; placement in
-       the proof block comes with that block.
+       (floorplan-3.2). Findings F1 and F2 of Section 8 stand in the way
+       of the layout, so the drawn cell stays open in the pending row
+       cell:gums_wddlff_1:template; placement in the proof block comes
+       with that block.
    * - D2
      - high
      - The drawn cell draws 334 fC a cycle at tt, 3.2 times the kit pair,
@@ -408,7 +411,7 @@ schematic (doc/wddlff.rst).
      - The sense-amplifier circuit, with a column of 20 devices and no
        chain of 14 inverters.
      - the run part of scripts/wddlff_schematic.tcl, schematic-13.1.1 and
-       13.2.1: 101.85 fC a cycle at tt, and 391.1 ps from CLK falling to Q
+       13.2.1: 98.82 fC a cycle at tt, and 389.8 ps from CLK falling to Q
        rising (doc/wddlff.rst, Section 7). The extracted figures come with the layout.
    * - D3
      - high
@@ -417,8 +420,8 @@ schematic (doc/wddlff.rst).
      - Both edges of the slave clock come from one tap of the chain, so the
        two paths can be sized to match.
      - the run and heavy parts, schematic-13.1.1, 13.2.1, 13.1.6 and
-       13.2.6: 0.58 % at tt and 0.75 % at ss with 5 fF, 0.24 % and
-       0.79 % with 20 fF, against the 2.5 % target of the sizing. The row
+       13.2.6: 0.56 % at tt and 0.95 % at ss with 5 fF, 1.81 % and
+       0.73 % with 20 fF, against the 2.5 % target of the sizing. The row
        tcq_imbalance_wddlff_1 stays pending until the cell is drawn.
    * - D4
      - medium
@@ -447,8 +450,9 @@ schematic (doc/wddlff.rst).
      - Shared diffusion as the kit packs it, at most 41 nfet fingers, and a
        floorplan count against 27.14 um before drawing.
      - scripts/floorplan.tcl and tests/floorplan.test: 36 nfets in 37
-       fingers, 24.31 um, 53 sites; 41 fingers pass and 42 are refused
-       (floorplan-2.4, 2.5).
+       fingers; 41 fingers pass and 42 are refused (floorplan-2.4, 2.5).
+       The count of fingers gave 53 sites; the count of columns of
+       finding F1 gives 55.
    * - S3
      - high
      - RESET_B released 0.05 to 0.25 ns after CLK rises, before CKM rises,
@@ -458,9 +462,9 @@ schematic (doc/wddlff.rst).
        only when the first evaluation shows (0,1) and the next toggle
        capture is right; the same for recovery.
      - the release part, schematic-13.1.3 and 13.2.3: releases
-       from 207 ps before to 73 ps after the edge fail at tt (recovery
-       208 ps, removal 74 ps), and from 308 ps before to 114 ps after at ss
-       (309 ps, 115 ps); schematic-10.1 to 10.5 and 11.5 to 11.7, and 11.13,
+       from 211 ps before to 77 ps after the edge fail at tt (recovery
+       212 ps, removal 78 ps), and from 312 ps before to 122 ps after at ss
+       (313 ps, 123 ps); schematic-10.1 to 10.5 and 11.5 to 11.7, and 11.13,
        the whole sweep on a stand-in ngspice. The Liberty checks come with
        the models (pending row cell:gums_wddlff_1:recovery); the toggle
        cases on the drawn cell come with the layout.
@@ -475,7 +479,7 @@ schematic (doc/wddlff.rst).
      - the reset reading of scripts/wddlff_schematic.tcl (doc/wddlff.rst,
        Section 6): schematic-9.6 to 9.13, 9.17 and 9.18, each with a
        residual that only the right instant sees, and 13.1.1 and 13.2.1
-       (0.90 % at tt, 1.49 % at ss). The discharge rows of the specification
+       (0.82 % at tt, 1.28 % at ss). The discharge rows of the specification
        stay pending for the drawn cell.
    * - S5
      - medium
@@ -485,7 +489,7 @@ schematic (doc/wddlff.rst).
      - The CLK high trial also needs both slave stage nodes above 90 % of
        VDD when the slave starts to evaluate.
      - the high and low parts, schematic-10.6 to 10.10 and 13.1.5, 13.2.5:
-       191 ps and 696 ps at tt, 279 ps and 1093 ps at ss. The
+       169 ps and 696 ps at tt, 251 ps and 1090 ps at ss. The
        min_pulse_width arcs come with the models (pending row
        cell:gums_wddlff_1:clock_high_width).
 
@@ -598,3 +602,54 @@ The access points of the drawn cell, on li1, are listed below.
      - (6.21, 1.19), (6.21, 1.53), (6.21, 1.87); mirrored at x = 54.97
    * - Q, Q_N
      - (1.15, 0.85), (1.15, 1.19); mirrored at x = 60.03
+
+
+8. Findings of the Floorplan Count
+==================================
+
+The layout of the sense-amplifier table was prepared by counting, before any
+drawing, the gate columns it needs and the nets that the floorplan of the
+Architecture and Specification, Section 4.3, must take across the clock
+column. Both counts are made by scripts/floorplan.tcl (doc/wddlff.rst,
+Section 4), and they gave the two findings listed below.
+
+.. list-table:: Findings F1 and F2
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The estimate of S2 counted fingers, as if every nfet finger had a
+       pfet finger above it. Fingers of different gates share a column
+       only when both poly contacts fit between them (1.355 um of width
+       together). The 16 fingers of the output NOR2 pfets at 4.00 um
+       stack over no nfet of another gate, and the table needs 42 columns,
+       60 sites, at the kit's packing.
+     - The NOR2 pfets at 3.00 um in fingers of 0.75 um, and its sb_r
+       nfet at 0.50 um, which keep both clock-to-Q paths matched at 5
+       and 20 fF: 38 columns, 55 sites.
+     - floorplan-2.6 to 2.10 (stacking, matching, folding) and 3.1 (the
+       table at 55 sites); the run and heavy parts of the schematic study
+       at both corners (doc/wddlff.rst, Section 7).
+   * - F2
+     - high
+     - With the clock column between the two rail halves, nine nets must
+       cross it: mb_t, mb_f, sb_t and sb_f of the cross-coupled pairs, the
+       tail nodes mtl and stl, and CKM, CKS and RST. Over the column there
+       are six met1 tracks and at most one li1 lane, so that floorplan
+       cannot be routed. The 106-device table needed five.
+     - None found yet. Three blocks (the clock column at one end, then
+       the master stage of both rails and then the slave stage with the
+       output NOR2s, each stage mirrored about its own centre line) leave
+       four nets at each boundary, but fingers stack only inside a block:
+       43 columns, 62 sites. The redraw waits for a floorplan that passes
+       both counts, or for a change of the circuit or its widths.
+     - floorplan-2.11 to 2.14 (crossing nets, tracks, limit), 3.1 and
+       3.2 (9 nets for this table, 5 for the drawn one) and 3.5 (the
+       three blocks). The redraw stays open in the pending row
+       cell:gums_wddlff_1:template.

@@ -260,13 +260,15 @@ device that the table does not list here is 0.42 um wide.
      - 1.30
      -
    * - output NOR2, sb_r and RST devices
-     - 0.65 (sb_r), 0.42 (RST)
-     - 4.00
+     - 0.50 (sb_r), 0.42 (RST)
+     - 3.00
 
 The output NOR2's pfets are sized first, so that the pull-up of its two-pfet
-stack matches the pull-down of its nfet over the load range: at 4.00 um the
-clock-to-Q of Q grows by about the same amount on both edges between 5 fF
-and 20 fF (Section 7). The CKS inverter then sets the offset between the two
+stack matches the pull-down of its nfet over the load range: at 3.00 um
+against 0.50 um the clock-to-Q of Q grows by about the same amount on both
+edges between 5 fF and 20 fF (Section 7). The pfets were 4.00 um and the
+nfet 0.65 um until the column count of Section 4 showed that the wider
+pfets cannot share columns with the nfets of other gates. The CKS inverter then sets the offset between the two
 paths. Its pfet drives the slave's evaluation (CLK falling to Q rising) and
 its nfet the slave's precharge (CLK rising to Q falling). The slave's
 precharge pfets and tail set the speed of the two edges. The master's
@@ -280,53 +282,107 @@ both corners and both loads, and no search script is committed for them.
 4. Floorplan Estimate
 =====================
 
-scripts/floorplan.tcl counts the fingers of a device table at the row's
-widest nfet and pfet finger and estimates the cell's width at the packing of
-the kit's sky130_fd_sc_hd__dfrtp_1. It reads the widest fingers and the
-packing from the kit's own SPICE netlist and LEF: dfrtp_1 is 9.20 um wide
-and holds 14 nfets of at most 0.65 um and 14 pfets of at most 1.00 um, one
-finger each, so a finger takes 0.657 um of row. It refuses a table whose
-estimate exceeds 59 sites, the free span between two of the platform's tap
-cells. The estimates from `tclsh scripts/floorplan.tcl CELL ?CIRCUIT?` are
-listed below.
+scripts/floorplan.tcl counts the gate columns that a device table needs and
+estimates the cell's width at the packing of the kit's
+sky130_fd_sc_hd__dfrtp_1. Each device is folded into fingers no wider than
+the row's widest nfet and pfet (0.65 and 1.00 um, read from the kit's SPICE
+netlist). An nfet finger and a pfet finger share a column when they share a
+gate net, or when both poly contacts fit in the channel between them. That
+holds for two fingers 1.355 um wide together: the rows can reach from 0.145
+to 2.575 um, a poly contact keeps 0.19 um from n diffusion and 0.235 um from
+p diffusion, and two contacts need 0.48 um between their centres. The
+columns are the fingers less the largest set of nfet fingers that each get a
+pfet finger of their own. Where it saves columns, the pfets are folded at
+0.935 um instead, the widest finger that stacks over a 0.42 um nfet. Every
+nfet of dfrtp_1 shares its gate with a pfet, so its 9.20 um hold 14 columns
+of 0.657 um. A table whose estimate exceeds 59 sites, the free span between
+two of the platform's tap cells, is refused.
+
+For a cell drawn as two rail halves with the clock column between them
+(Architecture and Specification, Section 4.3), the script also counts the
+nets that join a device of the true half (named \*_t) to one of the false
+half (\*_f). Each of them must cross the column. Over the column there are
+the six met1 tracks between the rails (y = 0.51 to 2.21 um) and at most one
+li1 lane, because every stage of the column takes its output across the
+channel. A table with more crossing nets than tracks is refused as well.
+The estimates from `tclsh scripts/floorplan.tcl CELL ?CIRCUIT?` are listed
+below; the second row was run on the widths of the previous release.
 
 .. list-table:: Floorplan estimates
    :header-rows: 1
-   :widths: 34 12 14 14 13 13
+   :widths: 30 10 11 11 10 11 8 9
 
    * - Table
      - Devices
      - nfet fingers
      - pfet fingers
+     - Columns
      - Width
      - Sites
+     - Nets across
    * - gums_wddlff_1 sabl
      - 60
      - 37
+     - 32
+     - 38
+     - 24.97 um
+     - 55
+     - 9
+   * - gums_wddlff_1 sabl, output NOR2 pfets 4.00 um
+     - 60
+     - 37
      - 36
-     - 24.31 um
-     - 53
+     - 42
+     - 27.60 um
+     - 60
+     - 9
    * - gums_wddlff_1, drawn table
      - 106
      - 59
      - 47
+     - 59
      - 38.77 um
-     - 85 (refused)
+     - 85
+     - 5
    * - gums_dffr_1
      - 28
      - 14
      - 14
+     - 14
      - 9.20 um
      - 20
+     - 0
 
-The sense-amplifier table needs 53 sites at the kit's packing, one site
-more than the 52 sites of the kit pair's area (65.06 um2 over 2.72 um). The
-nfet row sets it, with 37 fingers against the 41 that fit in 59 sites. The
-estimate holds only at the kit's packing: gums_dffr_1 is drawn 30 sites
-wide by the present generator against 20 sites estimated, so the layout of
-this table must pack its devices as the kit does (Architecture and
-Specification, Section 5), about 1.5 times tighter than gums_dffr_1 is
-drawn.
+The pfet fingers are counted at 1.00 um. With the output NOR2 pfets at 4.00
+um in 1.00 um fingers, 9 of their 16 fingers find no nfet of their own gate
+and stand alone, and the estimate is 60 sites. At 3.00 um, folded into
+fingers of 0.75 um, every NOR2 finger stacks over an nfet of another gate,
+and the whole table needs 38 columns, 55 sites, against the 52 sites of the
+kit pair's area (65.06 um2 over 2.72 um). The NOR2 was therefore resized to
+3.00 um for its pfets and 0.50 um for the nfet of its sb input, which keeps
+the two clock-to-Q paths matched at 5 and 20 fF (Section 7). The estimate
+holds only at the kit's packing: gums_dffr_1 is drawn 30 sites wide by the
+present generator against 20 estimated.
+
+Both sense-amplifier rows are refused for the crossing nets. Nine nets join
+the halves: the cross-coupled stage nodes mb_t, mb_f, sb_t and sb_f, the
+common nodes mtl and stl of the two tails, and CKM, CKS and RST, which the
+column sends to both halves. That is two more than the seven tracks over the
+column, before CLK and RESET_B take their access points on the same tracks.
+The drawn 106-device table has no cross-coupling and needs five, the five
+met1 rows that its layout carries over its column.
+
+Keeping the cross-coupling away from the clock column takes another
+floorplan. In one of three blocks, the clock column sits at one end, then
+the master stage of both rails with its bridge and tail on the block's own
+centre line, then the slave stage and the output NOR2s of both rails with
+theirs. Four nets cross each boundary between blocks: CKM, CKS, RST and
+RESET_B leave the clock block, and CKS, RST, m_t and m_f pass from the
+master block to the slave block. Fingers then stack only inside their own
+block, so the NOR2 pfets of the slave block find none of the master's
+spare nfets, and the blocks need 10, 14 and 19 columns, 43 in all, 62 sites
+(floorplan-3.5). No floorplan has been found that passes both counts, and
+the redraw waits for one, or for a change of the circuit or its widths.
 
 
 5. Timing Checks
@@ -479,48 +535,48 @@ and holds every limit of the study.
      - 0
      - 0
    * - Supply charge per cycle, mean
-     - 101.85 fC
-     - 89.28 fC
+     - 98.82 fC
+     - 86.68 fC
      -
    * - Charge spread, (max - min) / max
      - 0.025 %
-     - 0.033 %
+     - 0.035 %
      - 2 %
    * - Reset reading, worst
-     - 0.90 %
-     - 1.49 %
+     - 0.82 %
+     - 1.28 %
      - 10 %
    * - Resolved reading, worst
-     - 1.51 %
-     - 1.60 %
+     - 1.72 %
+     - 1.81 %
      - 10 %
    * - CLK falling to Q rising, to Q_N rising
-     - 391.1 ps, 391.1 ps
-     - 607.9 ps, 607.9 ps
+     - 389.8 ps, 389.8 ps
+     - 605.0 ps, 605.0 ps
      -
    * - CLK rising to Q falling, to Q_N falling
-     - 393.3 ps, 393.3 ps
-     - 603.3 ps, 603.3 ps
+     - 387.6 ps, 387.6 ps
+     - 599.3 ps, 599.3 ps
      -
    * - Clock-to-Q imbalance, worse output
-     - 0.58 %
-     - 0.75 %
+     - 0.56 %
+     - 0.95 %
      - 2.5 %
    * - The same two delays and imbalance at 20 fF
-     - 452.6 ps, 451.5 ps, 0.24 %
-     - 695.4 ps, 689.9 ps, 0.79 %
+     - 468.9 ps, 460.4 ps, 1.81 %
+     - 717.5 ps, 712.2 ps, 0.73 %
      - 2.5 %
    * - Hold margin, receiver lag
-     - 224 ps
-     - 350 ps
+     - 218 ps
+     - 342 ps
      - > 0
    * - Recovery time of RESET_B
-     - 208 ps
-     - 309 ps
+     - 212 ps
+     - 313 ps
      -
    * - Removal time of RESET_B
-     - 74 ps
-     - 115 ps
+     - 78 ps
+     - 123 ps
      -
    * - Reset in each clock phase, failing trials
      - 0
@@ -531,18 +587,18 @@ and holds every limit of the study.
      - 0
      - 0
    * - Least CLK high width
-     - 191 ps
-     - 279 ps
+     - 169 ps
+     - 251 ps
      -
    * - Least CLK low width
      - 696 ps
-     - 1093 ps
+     - 1090 ps
      -
 
 At both corners the recovery time is set by the first check of its trial:
 the release must leave Q_N above 90 % of VDD at the rising edge. The nearest
-failing releases, 207 ps before the edge at tt and 308 ps at ss, show Q_N at
-1.618 V and 1.438 V there, just short of 1.620 V and 1.440 V.
+failing releases, 211 ps before the edge at tt and 312 ps at ss, show Q_N at
+1.617 V and 1.438 V there, just short of 1.620 V and 1.440 V.
 
 The charge per cycle compares with a mean of 103 fC and a worst cycle of
 124 fC for the kit pair, from the review of the plan. The 2.5 % limit of

@@ -61,7 +61,7 @@ namespace eval gums {
         skp_n    0.42
         sbr_n    0.42
         stl_n    1.30
-        nor_n    0.65   nor_p    4.00
+        nor_n    0.50   nor_p    3.00
         norr_n   0.42
     }
 }

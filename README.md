@@ -34,8 +34,10 @@ It carries its own taps, because it is wider than two tap reaches of 15 um, so i
 Its figures are kept in doc/design_review.rst, Section 7; its Liberty and Verilog models are not built.
 
 It is being replaced by a master-slave pair of sense-amplifier stages of 60 devices, described in doc/wddlff.rst.
-That circuit exists as a schematic, which scripts/wddlff_schematic.tcl proves at both corners: at tt its charge spread is 0.025 %, its clock-to-Q imbalance 0.58 % at 5 fF and 0.24 % at 20 fF, and it draws 101.85 fC a cycle.
-scripts/floorplan.tcl estimates it at 24.31 um, 53 sites, at the kit's packing of dfrtp_1, against the 52 sites of the kit pair's area.
+That circuit exists as a schematic, which scripts/wddlff_schematic.tcl proves at both corners: at tt its charge spread is 0.025 %, its clock-to-Q imbalance 0.56 % at 5 fF and 1.81 % at 20 fF, and it draws 98.82 fC a cycle.
+scripts/floorplan.tcl counts 38 gate columns for it, 24.97 um or 55 sites at the kit's packing of dfrtp_1, against the 52 sites of the kit pair's area.
+The same script shows that the floorplan of the plan, with the clock column between the two rail halves, cannot be routed: nine nets must cross the column, which has six met1 tracks and at most one li1 lane (doc/wddlff.rst, Section 4, and finding F2 of doc/design_review.rst).
+No floorplan has been found yet that passes both counts, so the drawn cell stays the 106-device register.
 
 ## 2. Layout
 
@@ -196,7 +198,7 @@ Those marked planned do not exist yet.
 | Folder | Contents |
 |---|---|
 | gums/ | generator: rules, sizing, device tables, placement, routing, view writers; Liberty reader, SPICE port reader and LEF size reader shared by the scripts, char/ and benches/ |
-| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic study of the sense-amplifier register), floorplan.tcl (finger count and width estimate of a device table), met1_share.py (met1 share between the rails) |
+| scripts/ | read_template.tcl with read_gds.py (row template), build_cell.tcl (Magic build of a cell), write_cdl.tcl, size.tcl, write_verilog.tcl, write_datasheet.tcl, wddlff_schematic.tcl (schematic study of the sense-amplifier register), floorplan.tcl (column count, width estimate and column crossings of a device table), met1_share.py (met1 share between the rails) |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | char/ | characteriser |
 | benches/ | specification benches and their measurement procedures |
