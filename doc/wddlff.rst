@@ -347,10 +347,10 @@ below; the second row was run on the widths of the previous release.
    * - gums_dffr_1
      - 28
      - 14
-     - 14
-     - 14
-     - 9.20 um
-     - 20
+     - 15
+     - 15
+     - 9.86 um
+     - 22
      - 0
 
 The pfet fingers are counted at 1.00 um. With the output NOR2 pfets at 4.00
@@ -361,8 +361,8 @@ and the whole table needs 38 columns, 55 sites, against the 52 sites of the
 kit pair's area (65.06 um2 over 2.72 um). The NOR2 was therefore resized to
 3.00 um for its pfets and 0.50 um for the nfet of its sb input, which keeps
 the two clock-to-Q paths matched at 5 and 20 fF (Section 7). The estimate
-holds only at the kit's packing: gums_dffr_1 is drawn 30 sites wide by the
-present generator against 20 estimated.
+holds only at the kit's packing: gums_dffr_1 is drawn 32 sites wide by the
+present generator against 22 estimated.
 
 Both sense-amplifier rows are refused for the crossing nets. Nine nets join
 the halves: the cross-coupled stage nodes mb_t, mb_f, sb_t and sb_f, the

@@ -41,17 +41,23 @@ namespace eval gums::dff {
         c N2 VPWR  SB
         z Z3 -     -
         c O0 VPWR  VGND
-        g o  MP_q   MN_q
+        g o  MP_q:1/2 MN_q
         c O1 Q     Q
+        g o2 MP_q:2/2 -
+        c O2 VPWR  -
     }
 
     # Gate contacts: column, lane, and for split gates the side (n or p)
     variable pads {
         a0 L both   a1 C both   a2 H both   a3 C both   a4 H both   a5 L both
-        k0 C both   k1 H both
+        k0 C both   k1 C both
         t  L n      t  H p      f  L n      f  H p
-        g  C both   r  H both   s  L both   o  C both
+        g  C both   r  H both   s  L both   o  O both
     }
+
+    # Gates joined by a poly bar in a lane instead of a contact of their own:
+    # the second finger of the output pfet
+    variable bars {o o2 O}
 
     # Contact columns with li1 in the channel, which need the wide half pitch
     variable wide {A1 A2 A6 K0 K1 K2 B0 B1 B3 N1 N2 O1}
@@ -130,12 +136,16 @@ proc gums::dff::build {cell} {
     set x [gums::dff::positions [dict get $aligned start] $aligned]
     set width [gums::dff::cell_width $x]
 
-    # Devices
+    # Devices, a finger each
     foreach {kind name pdev ndev} $columns {
         if {$kind ne "g"} continue
-        foreach dev [list $pdev $ndev] {
-            set device [gums::device $cell $dev]
-            gums::place_device [dict get $device type] $dev [dict get $device w] [dict get $x $name]
+        foreach item [list $pdev $ndev] {
+            if {$item eq "-"} continue
+            lassign [gums::dff::part $cell $item] dev type w
+            if {![gums::row_room $type $w]} {
+                error "gums: $cell column $name: $dev ($w um) reaches past the template's implant edge"
+            }
+            gums::place_device $type ${dev}_$name $w [dict get $x $name]
         }
     }
     select top cell
@@ -145,6 +155,10 @@ proc gums::dff::build {cell} {
     select clear
     set bbox [list -1 -1 [expr {$width + 1}] 4]
     gums::clear {ndiffc pdiffc locali metal1 mcon} {*}$bbox
+
+    # The device generator's n-well reaches 0.31 um past a pfet's diffusion,
+    # below the template's well edge for pfets wider than 0.83 um.
+    gums::clear nwell -1 -1 [expr {$width + 1}] [dict get [gums::rule layer nwell] bottom]
 
     # Diffusion and contacts
     gums::dff::contacts $cell $x
@@ -160,7 +174,7 @@ proc gums::dff::build {cell} {
 
 proc gums::dff::cell_width {x} {
     set site [gums::rule site_width]
-    set right [expr {[dict get $x O1] + 0.335}]
+    set right [expr {[dict get $x O2] + 0.335}]
     return [expr {ceil($right / $site - 1e-9) * $site}]
 }
 
@@ -171,7 +185,21 @@ proc gums::dff::row_width {cell columns_list index type} {
     if {$kind ne "g"} { return 0 }
     set dev [expr {$type eq "p" ? $pdev : $ndev}]
     if {$dev eq "-"} { return 0 }
-    return [dict get [gums::device $cell $dev] w]
+    return [lindex [gums::dff::part $cell $dev] 2]
+}
+
+# Device, type and finger width of a column's item: NAME, or NAME:I/K for
+# finger I of K. The fingers are whole hundredths of a um, so that each
+# device's centre stays on the 5 nm grid, and the first ones take the
+# remainder.
+proc gums::dff::part {cell item} {
+    set index 1
+    set fingers 1
+    if {[regexp {^(.+):([1-9])/([1-9])$} $item -> item index fingers]} {}
+    set device [gums::device $cell $item]
+    set hundredths [expr {round([dict get $device w] * 100.0)}]
+    set units [expr {$hundredths / $fingers + ($index <= $hundredths % $fingers ? 1 : 0)}]
+    return [list $item [dict get $device type] [expr {$units / 100.0}]]
 }
 
 proc gums::dff::contacts {cell x} {
@@ -194,16 +222,29 @@ proc gums::dff::contacts {cell x} {
 proc gums::dff::gates {cell x} {
     variable columns
     variable pads
+    variable bars
     foreach {kind name pdev ndev} $columns {
         if {$kind ne "g"} continue
         set gx [dict get $x $name]
-        set p [gums::device $cell $pdev]
-        set n [gums::device $cell $ndev]
-        set pw [dict get $p w]
-        set nw [dict get $n w]
+        set pw [expr {$pdev eq "-" ? 0 : [lindex [gums::dff::part $cell $pdev] 2]}]
+        set nw [expr {$ndev eq "-" ? 0 : [lindex [gums::dff::part $cell $ndev] 2]}]
         set split 0
         foreach {column lane side} $pads {
             if {$column eq $name && $side ne "both"} { set split 1 }
+        }
+
+        # A one-row gate that a bar joins to its neighbour
+        foreach {first second lane} $bars {
+            if {$name ne $second} continue
+            if {$nw > 0} {
+                gums::gate_poly $gx n $nw $gums::lane($lane)
+            } else {
+                gums::gate_poly $gx p $pw $gums::lane($lane)
+            }
+            set x0 [dict get $x $first]
+            gums::rect poly [expr {min($x0, $gx) - 0.075}] [expr {$gums::lane($lane) - 0.075}] \
+                [expr {max($x0, $gx) + 0.075}] [expr {$gums::lane($lane) + 0.075}]
+            set split 1
         }
         if {!$split} {
             lassign [gums::row_extent n $nw] - ntop
@@ -212,7 +253,9 @@ proc gums::dff::gates {cell x} {
         }
         foreach {column lane side} $pads {
             if {$column ne $name} continue
-            foreach type {n p} w [list $nw $pw] dev [list $ndev $pdev] {
+            foreach type {n p} w [list $nw $pw] item [list $ndev $pdev] {
+                if {$w == 0} continue
+                set dev [lindex [split $item :] 0]
                 if {![gums::pad_room $lane $type $w]} {
                     error "gums: $cell column $name: $dev ($w um) leaves no room for a poly contact in lane $lane"
                 }
@@ -305,10 +348,13 @@ proc gums::dff::wire {x} {
     gums::li_vertical $s [expr {$nc - 0.085}] $lane_l_top
     gums::via $s MN
 
-    # SB: NAND outputs in lane C to the feedback and output gates
+    # SB: NAND outputs in lane C to the feedback gate, and from the NAND's
+    # nfet contact in lane O to the output gate, below the contacts of a
+    # wide output pfet
     gums::li_vertical $N1 $lane_c_bot $pc
     gums::li_vertical $N2 $nc $lane_c_top
-    gums::li_lane C $g $o
+    gums::li_lane C $g $N2
+    gums::li_lane O $N2 $o
 
     # Q
     gums::li_vertical $O1 $nc $pc

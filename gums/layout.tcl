@@ -9,9 +9,12 @@ namespace eval gums {
     # Channel lanes between the n and p rows. A lane holds li1 wires and the
     # poly contacts of the gates. Lanes L and C have their met1 track on the
     # same y; track MH sits 0.05 um above lane H, whose pads reach up to it.
+    # Lane O holds the output stage's pad alone, as low as its 0.61 um nfet
+    # allows, so that its pfet can take the whole p row.
     variable lane
     array set lane {
         L  0.970
+        O  1.160
         C  1.350
         H  1.700
     }
@@ -35,8 +38,10 @@ namespace eval gums {
     variable m1_width     0.230
     variable m1_narrow    0.140
     variable diff_end     0.145
-    # Implant enclosure of diffusion (nsd.5a, psd.5a)
+    # Implant enclosure of diffusion (nsd.5a, psd.5a), n-well enclosure of
+    # p diffusion (diff/tap.8)
     variable implant_enclosure 0.125
+    variable well_enclosure    0.18
     # Half pitches, contact to gate: the wide one leaves room for a channel
     # li1 wire in the contact column beside a poly contact.
     variable half_wide    0.420
@@ -210,7 +215,9 @@ proc gums::row_room {type width} {
         return [expr {$y1 <= $edge - $implant_enclosure + 1e-9}]
     }
     set edge [dict get [gums::rule layer psdm] bottom]
-    return [expr {$y0 >= $edge + $implant_enclosure - 1e-9}]
+    set well [dict get [gums::rule layer nwell] bottom]
+    variable well_enclosure
+    return [expr {$y0 >= $edge + $implant_enclosure - 1e-9 && $y0 >= $well + $well_enclosure - 1e-9}]
 }
 
 # y extent of a device's diffusion

@@ -237,10 +237,13 @@ test floorplan-3.5 {three stage blocks need 10, 14 and 19 columns, 62 sites} -bo
     list {*}$counts [expr {int(ceil($total * [dict get $kit pitch] / 0.46 - 1e-9))}]
 } -result {10 14 19 62}
 
-test floorplan-3.3 {gums_dffr_1 estimates as wide as dfrtp_1, 20 sites} -body {
+# gums_dffr_1 has the 14 nfets and 14 pfets of dfrtp_1's circuit, each over
+# the other of its gate, and its 1.70 um output pfet is two fingers of 0.85
+# um: 15 columns, 15 x 9.2 / 14 = 9.86 um, 21.4 sites.
+test floorplan-3.3 {gums_dffr_1 estimates one column wider than dfrtp_1, 22 sites} -body {
     lassign [run_script gums_dffr_1] code output
-    list $code [regexp -inline -line {^sites = \d+$} $output]
-} -result {0 {{sites = 20}}}
+    list $code [regexp -inline -line {^columns = \d+$} $output] [regexp -inline -line {^sites = \d+$} $output]
+} -result {0 {{columns = 15}} {{sites = 22}}}
 
 test floorplan-3.4 {no cell fails} -body {
     run_script

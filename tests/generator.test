@@ -216,9 +216,30 @@ test generator-1.10 {the n row takes 0.615 um under the nsdm edge and refuses 0.
     list [gums::row_room n 0.615] [gums::row_room n 0.62]
 } -result {1 0}
 
-test generator-1.11 {the p row takes 0.965 um above the psdm edge and refuses 0.97} -body {
-    list [gums::row_room p 0.965] [gums::row_room p 0.97]
+# The psdm edge at 1.355 um would allow 0.965 um, but the n-well edge at
+# 1.305 um must enclose the diffusion by 0.18 um (diff/tap.8).
+test generator-1.11 {the p row takes 0.96 um inside the n-well edge and refuses 0.965} -body {
+    list [gums::row_room p 0.96] [gums::row_room p 0.965]
 } -result {1 0}
+
+# 1.35 um in two fingers of whole hundredths: 0.68 and 0.67 um; 1.70 um
+# in two of 0.85 um; a device without fingers keeps its width.
+test generator-1.13 {the output pfet splits into two fingers on the 0.01 um grid} -body {
+    set saved $gums::sizing
+    set result {}
+    foreach width {1.35 1.70} {
+        dict set gums::sizing gums_dffr_1 out_p $width
+        lappend result [lindex [gums::dff::part gums_dffr_1 MP_q:1/2] 2] \
+                       [lindex [gums::dff::part gums_dffr_1 MP_q:2/2] 2]
+    }
+    set gums::sizing $saved
+    lappend result [gums::dff::part gums_dffr_1 MN_q]
+} -result {0.68 0.67 0.85 0.85 {MN_q n 0.61}}
+
+test generator-1.12 {lane O takes a 0.61 um nfet and a 0.96 um pfet finger, no wider} -body {
+    list [gums::pad_room O n 0.61] [gums::pad_room O n 0.615] \
+         [gums::pad_room O p 0.96] [gums::pad_room O p 0.97]
+} -result {1 0 1 0}
 
 # ----------------------------------------------------------------------------
 # Magic builds
@@ -389,9 +410,9 @@ proc case_gds {name} {
     return $gds
 }
 
-test generator-6.1 {areaid.standardc of gums_dffr_1 is its boundary, 30 sites by one row} -body {
+test generator-6.1 {areaid.standardc of gums_dffr_1 is its boundary, 32 sites by one row} -body {
     standardc [file join $::built gums_dffr_1.gds] gums_dffr_1
-} -result {0.000 0.000 13.800 2.720}
+} -result {0.000 0.000 14.720 2.720}
 
 test generator-6.2 {areaid.standardc of gums_wddlff_1 is its boundary, 133 sites by one row} -body {
     standardc [file join $::wddlff gums_wddlff_1.gds] gums_wddlff_1
@@ -461,7 +482,7 @@ test generator-3.2 {an nfet too wide for its poly contact lane stops the build} 
 test generator-3.5 {an output nfet past the nsdm edge stops the build} -body {
     set tree [sized_tree deep_tree {out_n   0\.61} {out_n   0.66}]
     lassign [build_cell $tree gums_dffr_1] code output
-    list $code [regexp {device MN_q \(0.66 um\) reaches past the template's implant edge} $output]
+    list $code [regexp {column o: MN_q \(0.66 um\) reaches past the template's implant edge} $output]
 } -result {1 1}
 
 # Contact cuts of one layer in a .mag file, in um

@@ -58,14 +58,14 @@ module gums_dffr_1 (
     assign Q = awake ? IQ : 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.4602160, 0.4591819);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.2020045);
-        $setuphold (posedge CLK &&& enable, posedge D, 0.0380000, -0.0210000, notifier);
-        $setuphold (posedge CLK &&& enable, negedge D, 0.0610000, 0.0190000, notifier);
-        $recrem (posedge RESET_B, posedge CLK &&& awake, -0.3050000, 0.3070000, notifier);
-        $width (posedge CLK &&& enable, 0.1796667, 0, notifier);
-        $width (negedge CLK &&& enable, 0.3386667, 0, notifier);
-        $width (negedge RESET_B &&& awake, 0.3496667, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.4256545, 0.4330474);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.2496586);
+        $setuphold (posedge CLK &&& enable, posedge D, 0.0340000, -0.0200000, notifier);
+        $setuphold (posedge CLK &&& enable, negedge D, 0.0660000, 0.0150000, notifier);
+        $recrem (posedge RESET_B, posedge CLK &&& awake, -0.3100000, 0.3110000, notifier);
+        $width (posedge CLK &&& enable, 0.1976667, 0, notifier);
+        $width (negedge CLK &&& enable, 0.3436667, 0, notifier);
+        $width (negedge RESET_B &&& awake, 0.3556667, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ gums_dffr_1 and gums_wddlff_1 are drawn so far.
 
 | Cell | Function | Kit neighbour | Kit area (um2) | Drawn |
 |---|---|---|---|---|
-| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes, 30 sites, 37.54 um2 |
+| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes, 32 sites, 40.04 um2 |
 | gums_dffr_2 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_2 | 26.28 | no |
 | gums_dffr_4 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_4 | 28.78 | no |
 | gums_dffs_1 | D flop, asynchronous set | sky130_fd_sc_hd__dfstp_1 | 26.28 | no |
@@ -25,7 +25,8 @@ gums_dffr_1 and gums_wddlff_1 are drawn so far.
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
 
-gums_dffr_1 is 13.80 um (30 sites) wide, 1.50 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
+gums_dffr_1 is 14.72 um (32 sites) wide, 1.60 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
+It grew from 30 sites when its output pfet became two fingers for the sizing at two loads (Section 3).
 Its datasheet is doc/datasheets/gums_dffr_1.md.
 
 The drawn gums_wddlff_1 has 106 devices against the 72 of the kit pair (28 in each dfrtp_1 and 8 in each and2b_1, in the kit's SPICE netlist).
@@ -50,6 +51,7 @@ The routing resources of gums_dffr_1 are listed below.
 |---|---|---|
 | met1 track MN | 0.51 | wires over the n contacts |
 | lane L and track ML | 0.97 | poly contacts and li1 wires, met1 wires above |
+| lane O | 1.16 | the poly contact of the output stage and the SB wire to it |
 | lane C and track MM | 1.35 | li1 wires and the poly contacts of columns with wide devices, met1 wires above |
 | lane H and track MH | 1.70 and 1.75 | poly contacts and li1 wires, met1 wires just above |
 | met1 track MP | 2.21 | wires over the p contacts |
@@ -75,7 +77,7 @@ scripts/met1_share.py gives the share of the area between the rails that met1 co
 | Cell | met1 share |
 |---|---|
 | sky130_fd_sc_hd__dfrtp_1 | 11.80 % |
-| gums_dffr_1 | 23.90 % |
+| gums_dffr_1 | 22.41 % |
 | gums_wddlff_1 | 29.59 % |
 
 The wiring of a family is written in its own procedure (gums/dff.tcl, gums/wddlff.tcl), apart from the device table that the CDL is written from.
@@ -84,9 +86,11 @@ Every net, the column order and the split gates (columns whose n and p gates dif
 
 ## 3. Sizing
 
-The clock-to-Q imbalance of a cell, abs(rise - fall) / mean, is held to 2.5 % at the worse corner by scripts/size.tcl, against the 5 % limit of the specification.
-The search builds a copy of the tree for every trial, checks it with the sign-off's rule and abutment checks, extracts it with `signoff extract` and simulates both corners with the procedures of the clock-to-Q bench.
-Its free widths are clk1_n and out_p on the path of a rising Q, and clk2_p and out_n on the path of a falling Q.
+The clock-to-Q of a cell is sized by scripts/size.tcl at two loads, the reference load and four times it (5 and 20 fF for drive 1), at both corners.
+The search builds a copy of the tree for every trial, checks it with the sign-off's rule and abutment checks, extracts it with `signoff extract` and simulates both corners at both loads with the procedures of the clock-to-Q bench.
+It first sets the output stage (out_p, out_n) so that the rise and the fall of Q slow alike with the load: the difference of their slopes over 15 fF, as a share of the mean delay at 20 fF, must be 2.5 % or less.
+It then sets the internal paths (clk1_n and fwd_p on the way to a rising Q, clk2_p and nand_p on the way to a falling Q) to an imbalance, abs(rise - fall) / mean, of 2.5 % or less at the reference load, against the 5 % limit of the specification.
+The output stage is never narrowed below its start, so that one edge is not slowed to match the other.
 A width that the layout refuses becomes the bound of that width.
 The result is written to gums/sizing.tcl, which CI never regenerates.
 
@@ -94,26 +98,42 @@ The bounds and the result of the last search on gums_dffr_1 are listed below.
 
 | Width | Bound (um) | Set by | Result (um) |
 |---|---|---|---|
-| out_p | 0.75 | poly contact lane C | 0.52 |
+| out_p | 1.92 | two fingers of at most 0.96 um, inside the n-well edge of the template | 1.70 |
 | out_n | 0.615 | nsdm edge of the template | 0.61 |
 | clk1_n | 0.615 | nsdm edge of the template | 0.42 |
-| clk2_p | 0.42 | poly contact lane H | 0.42 |
+| clk2_p | 0.775 | poly contact lane C | 0.42 |
+| nand_p | 0.82 | a trial at 0.85 um (with fwd_p at 0.55 um) failed Magic's rule check | 0.82 |
+| fwd_p | 0.50 | the same trial | 0.50 |
 
-clk1_n moved the balance by less than 0.1 point for 0.05 um, so out_p alone settled it.
-The bench tcq_dffr_1 of `signoff run` then gives the figures below, at an input slew of 50 ps, with 5 fF on Q (the reference load) and with 20 fF.
+The output pfet is drawn as two fingers, the second joined to the first by a poly bar, and their contact sits in lane O, low enough for a 0.96 um finger over the 0.61 um nfet; the contact of the CK inverter moved from lane H to lane C.
+Before these changes the output pfet was held to 0.75 um by lane C and clk2_p to 0.42 um by lane H, and the search of one load had balanced 5 fF by narrowing out_p to 0.52 um, so Q rose three times slower with the load than it fell.
+
+The imbalance of gums_dffr_1, (rise - fall) / mean, before and after the search of two loads is listed below beside that of dfrtp_1.
+The gums_dffr_1 columns come from `tclsh scripts/size.tcl -measure 5,12,20`, run on the cell of the previous release (out_p 0.52 um) and on this one, and the dfrtp_1 column from the clock-to-Q bench tcq_dffr_1 of `signoff run`, which measures 5 and 20 fF only.
+
+| Corner | Load (fF) | Before (%) | After (%) | dfrtp_1 (%) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 5 | -0.05 | -1.97 | -9.94 |
+| tt_025C_1v80 | 12 | +12.67 | -0.58 | not run |
+| tt_025C_1v80 | 20 | +24.77 | +0.78 | +2.48 |
+| ss_100C_1v60 | 5 | +0.41 | +1.42 | -10.51 |
+| ss_100C_1v60 | 12 | +11.28 | +2.45 | not run |
+| ss_100C_1v60 | 20 | +21.95 | +3.22 | -0.81 |
+
+From 5 to 20 fF, Q now rises by 4.85 ps/fF and falls by 4.03 ps/fF at tt (7.13 and 6.04 at ss), where it rose by 14.45 and fell by 4.50 before.
+The imbalance at 20 fF at ss, 3.22 %, is above the 2.5 % target of the search and within the 5 % of the specification, and the search met its own two figures (a load term of 2.49 % at tt and an imbalance of 1.97 % at tt).
+
+clk1_n moved the balance by less than 0.1 point for 0.05 um and stayed at 0.42 um; nand_p and fwd_p set the internal paths.
+The bench tcq_dffr_1 of `signoff run` gives the figures below, at an input slew of 50 ps, with 5 fF on Q (the reference load) and with 20 fF.
 
 | Corner | Load (fF) | Rise (ps) | Fall (ps) | Imbalance | dfrtp_1, extracted |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 5 | 458.99 | 459.24 | 0.06 % | 9.94 % |
-| tt_025C_1v80 | 20 | 675.74 | 526.82 | 24.77 % | 2.48 % |
-| ss_100C_1v60 | 5 | 794.37 | 791.18 | 0.40 % | 10.51 % |
-| ss_100C_1v60 | 20 | 1115.2 | 894.66 | 21.95 % | 0.81 % |
+| tt_025C_1v80 | 5 | 424.56 | 433.03 | 1.97 % | 9.94 % |
+| tt_025C_1v80 | 20 | 497.30 | 493.42 | 0.78 % | 2.48 % |
+| ss_100C_1v60 | 5 | 735.49 | 725.12 | 1.42 % | 10.51 % |
+| ss_100C_1v60 | 20 | 842.37 | 815.66 | 3.22 % | 0.81 % |
 
-The balance holds at the reference load only.
-Narrowing out_p to 0.52 um slowed the rising edge of Q at 5 fF, but it also left Q rising with a weaker pull-up than the kit's, so the rise grows faster with the load than the fall.
-The 20 fF figure is therefore not met.
-Row tcq_imbalance_heavy_dffr_1 of signoff/gums.toml prints it against the same 5 % limit but gates nothing, because the specification bounds the reference load only.
-The miss stands in signoff/pending as cell:gums_dffr_1:load_balance until the sizing is repeated at two loads.
+Row tcq_imbalance_heavy_dffr_1 of signoff/gums.toml prints the 20 fF figure against the same 5 % limit but gates nothing, because the specification bounds the reference load only.
 
 ## 4. Characterisation and Models
 
@@ -148,9 +168,9 @@ Case char-6.3 of tests/char.test runs one plain deck on both sets against three 
 
 | Entry | Liberty (ps) | combined (ps) | ngspice (ps) |
 |---|---|---|---|
-| CLK to Q, Q rising | 460.22 | 460.17 | 421.21 (-8.5 %) |
-| CLK to Q, Q falling | 459.18 | 459.23 | 420.38 (-8.5 %) |
-| Q rise transition | 133.58 | 133.30 | 116.45 (-12.8 %) |
+| CLK to Q, Q rising | 425.65 | 425.68 | 400.17 (-6.0 %) |
+| CLK to Q, Q falling | 433.05 | 433.02 | 402.03 (-7.2 %) |
+| Q rise transition | 58.48 | 58.29 | 52.33 (-10.5 %) |
 
 The Verilog model verilog/CELL.v is written by scripts/write_verilog.tcl from the typical Liberty file, and each specify delay and timing check is the table entry at the reference point (50 ps, 5 fF).
 The datasheet doc/datasheets/CELL.md is written by scripts/write_datasheet.tcl from both Liberty files, the LEF and the figures of the clock-to-Q bench, and each figure names the run that made it.

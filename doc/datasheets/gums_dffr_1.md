@@ -25,9 +25,9 @@ The pins are listed below in the order of the kit's netlists. Input capacitances
 
 | Pin | Direction | Function | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) |
 | --- | --- | --- | --- | --- |
-| CLK | input | clock, active on the rising edge | 1.70 | 1.64 |
-| D | input | data | 1.40 | 1.37 |
-| RESET_B | input | asynchronous reset, active low | 4.67 | 4.61 |
+| CLK | input | clock, active on the rising edge | 1.71 | 1.66 |
+| D | input | data | 1.41 | 1.38 |
+| RESET_B | input | asynchronous reset, active low | 4.68 | 4.61 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-well bias | - | - |
 | VPB | supply | n-well bias | - | - |
@@ -49,11 +49,11 @@ The cell area is compared below with that of the kit cells it replaces.
 
 | Figure | Value | Unit | Source |
 | --- | --- | --- | --- |
-| Width | 13.80 | um | L |
+| Width | 14.72 | um | L |
 | Height | 2.72 | um | L |
-| Area | 37.54 | um2 | L |
+| Area | 40.04 | um2 | L |
 | Kit area, sky130_fd_sc_hd__dfrtp_1 | 25.02 | um2 | K |
-| Area against the kit | 1.50 | - | L, K |
+| Area against the kit | 1.60 | - | L, K |
 
 ## 6. Delays
 
@@ -61,12 +61,12 @@ The delays below are Liberty entries at the reference point (source C), from the
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| CLK to Q, Q rising | 460.2 | 797.2 | ps | C |
-| CLK to Q, Q falling | 459.2 | 791.1 | ps | C |
-| RESET_B to Q, Q falling | 202.0 | 322.4 | ps | C |
-| Clock-to-Q imbalance, abs(rise - fall) / mean | 0.06 | 0.40 | % | B |
+| CLK to Q, Q rising | 425.7 | 737.8 | ps | C |
+| CLK to Q, Q falling | 433.0 | 725.1 | ps | C |
+| RESET_B to Q, Q falling | 249.7 | 401.2 | ps | C |
+| Clock-to-Q imbalance, abs(rise - fall) / mean | 1.97 | 1.42 | % | B |
 | The same for sky130_fd_sc_hd__dfrtp_1 | 9.94 | 10.51 | % | B |
-| Clock-to-Q imbalance at 20 fF | 24.77 | 21.95 | % | B |
+| Clock-to-Q imbalance at 20 fF | 0.78 | 3.22 | % | B |
 | The same for sky130_fd_sc_hd__dfrtp_1 at 20 fF | 2.48 | 0.81 | % | B |
 
 ## 7. Timing Checks
@@ -75,15 +75,15 @@ The timing checks below are Liberty entries with both edges at the reference sle
 
 | Check | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| Setup, D rising | 38.0 | 77.0 | ps | C |
-| Setup, D falling | 61.0 | 125.0 | ps | C |
-| Hold, D rising | -21.0 | -45.0 | ps | C |
-| Hold, D falling | 19.0 | 10.0 | ps | C |
-| Recovery, RESET_B | -305.0 | -527.0 | ps | C |
-| Removal, RESET_B | 307.0 | 531.0 | ps | C |
-| Pulse width, CLK high | 179.7 | 331.7 | ps | C |
-| Pulse width, CLK low | 338.7 | 596.7 | ps | C |
-| Pulse width, RESET_B low | 349.7 | 591.7 | ps | C |
+| Setup, D rising | 34.0 | 67.0 | ps | C |
+| Setup, D falling | 66.0 | 135.0 | ps | C |
+| Hold, D rising | -20.0 | -42.0 | ps | C |
+| Hold, D falling | 15.0 | 1.0 | ps | C |
+| Recovery, RESET_B | -310.0 | -536.0 | ps | C |
+| Removal, RESET_B | 311.0 | 539.0 | ps | C |
+| Pulse width, CLK high | 197.7 | 353.7 | ps | C |
+| Pulse width, CLK low | 343.7 | 605.7 | ps | C |
+| Pulse width, RESET_B low | 355.7 | 601.7 | ps | C |
 
 ## 8. Energy
 
@@ -91,12 +91,12 @@ The energy per cycle is the internal energy of one clock cycle in which CLK rise
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| Internal energy, CLK rising | 19.53 | 15.78 | fJ | C |
-| Internal energy, CLK falling | 26.03 | 20.64 | fJ | C |
-| Internal energy, CLK to Q rising | 19.65 | 15.90 | fJ | C |
-| Internal energy, CLK to Q falling | 21.41 | 16.94 | fJ | C |
-| Energy per cycle | 46.56 | 37.06 | fJ | C |
-| Leakage, cell_leakage_power | 17.5 | 30.7 | pW | C |
+| Internal energy, CLK rising | 19.47 | 15.73 | fJ | C |
+| Internal energy, CLK falling | 26.04 | 20.65 | fJ | C |
+| Internal energy, CLK to Q rising | 24.70 | 19.88 | fJ | C |
+| Internal energy, CLK to Q falling | 25.58 | 20.35 | fJ | C |
+| Energy per cycle | 51.18 | 40.76 | fJ | C |
+| Leakage, cell_leakage_power | 18.1 | 31.8 | pW | C |
 
 ## 9. Sources
 
