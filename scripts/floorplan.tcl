@@ -99,7 +99,7 @@ proc floorplan::kit_packing {spice lef cell} {
     set width [lindex [gums::lef_size $lef $cell] 0]
     set devices [floorplan::kit_devices [floorplan::read_text $spice] $cell]
     foreach type {n p} {
-        if {[llength [lsearch -all -index 3 [floorplan::typed $devices] $type]] == 0} {
+        if {[llength [floorplan::widths $devices $type]] == 0} {
             error "$cell has no ${type}fet"
         }
     }
@@ -108,13 +108,6 @@ proc floorplan::kit_packing {spice lef cell} {
     set columns [floorplan::columns $devices $widest_n $widest_p]
     return [dict create widest_n $widest_n widest_p $widest_p \
                 pitch [expr {$width / $columns}] kit_width $width kit_columns $columns]
-}
-
-# {name gate width type} of each device
-proc floorplan::typed {devices} {
-    lmap device $devices {
-        list [dict get $device name] [dict get $device g] [dict get $device w] [dict get $device type]
-    }
 }
 
 proc floorplan::widths {devices type} {
