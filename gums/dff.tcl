@@ -156,10 +156,6 @@ proc gums::dff::build {cell} {
     set bbox [list -1 -1 [expr {$width + 1}] 4]
     gums::clear {ndiffc pdiffc locali metal1 mcon} {*}$bbox
 
-    # The device generator's n-well reaches 0.31 um past a pfet's diffusion,
-    # below the template's well edge for pfets wider than 0.83 um.
-    gums::clear nwell -1 -1 [expr {$width + 1}] [dict get [gums::rule layer nwell] bottom]
-
     # Diffusion and contacts
     gums::dff::contacts $cell $x
 

@@ -78,8 +78,11 @@ proc gums::units {value} {
 proc gums::template {width {taps {}}} {
     set height [gums::rule cell_height]
 
-    # Wells and implants
+    # Wells and implants. The device generator's n-well reaches 0.31 um past
+    # a pfet's diffusion, below the template's edge for pfets wider than
+    # 0.83 um, so whatever lies below that edge is erased first.
     set nwell [gums::rule layer nwell]
+    gums::clear nwell -1 -1 [expr {$width + 1}] [dict get $nwell bottom]
     gums::rect nwell [dict get $nwell left] [dict get $nwell bottom] \
         [expr {$width + [dict get $nwell right]}] [dict get $nwell top]
     gums::rect pwell 0 [dict get [gums::rule rail VGND li1] bottom] $width \

@@ -129,10 +129,7 @@ proc floorplan::fingers {widths widest} {
     }
     set count 0
     foreach width $widths {
-        if {![string is double -strict $width] || $width <= 0} {
-            error "device width '$width' is not a positive number"
-        }
-        incr count [expr {int(ceil($width / $widest - 1e-9))}]
+        incr count [llength [floorplan::fold [dict create name - g - type - w $width] $widest]]
     }
     return $count
 }
