@@ -33,7 +33,12 @@ proc measure::write_deck {folder name text} {
 # must set num_threads itself; a .spiceinit in the folder says the same, so
 # the run stays single-threaded even if the deck's .control is edited later.
 proc measure::run_ngspice {deck folder} {
-    variable fatal
+    return [measure::finish_ngspice [measure::start_ngspice $deck $folder]]
+}
+
+# Starts DECK as run_ngspice does, in the background, and returns a handle
+# for finish_ngspice.
+proc measure::start_ngspice {deck folder} {
     if {![file isfile $deck]} {
         error "no deck $deck"
     }
@@ -53,8 +58,19 @@ proc measure::run_ngspice {deck folder} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $folder
-    set code [catch {exec ngspice -b [file normalize $deck] > $log 2>@1} message]
+    # The shell writes the log, so that the pipe that Tcl reads stays empty
+    set channel [open |[list sh -c {exec ngspice -b "$1" > "$2" 2>&1} sh \
+                             [file normalize $deck] [file normalize $log]] r]
     cd $here
+    return [list $channel $deck $log]
+}
+
+# Waits for a run that start_ngspice began and returns its log text. A run
+# that fails, writes nothing, or logs a line of the fatal list fails.
+proc measure::finish_ngspice {run} {
+    variable fatal
+    lassign $run channel deck log
+    set code [catch {close $channel} message]
 
     set output ""
     if {[file readable $log]} {

@@ -54,6 +54,22 @@ namespace eval rails {
         eval_q_n 27.5  0 1
         end      31.0  0 0
     }
+
+    # Sweep of the data edges. Bit k is the valid pair of the low phase
+    # that starts at 5 + 10k ns and shows on Q and Q_N in the next one. The
+    # bits hold every three-bit pattern of previous, present and next bit
+    # once among bits 1 to 8, which are timed.
+    variable sweep_bits {0 0 0 1 0 1 1 1 0 0}
+
+    # Run i moves the 50 % point of each rising rail to the i-th time after
+    # CLK falls and that of each return to the spacer to the i-th time after
+    # CLK rises, in ns. A rise and the next return are more than 4 ns
+    # apart, so each run tries one time of each kind. The sweep's time step
+    # is 10 ps; a plain deck at 2 ps agrees with it within 0.1 ps
+    # (tests/rails.test).
+    variable sweep_rise_ns   {0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7}
+    variable sweep_return_ns {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65}
+    variable sweep_step_ps   10.0
 }
 
 # ----------------------------------------------------------------------------
@@ -237,6 +253,257 @@ proc rails::measure {folder title models vdd duts} {
         error $text
     }
     return [rails::read_log $text $vdd $duts]
+}
+
+# ----------------------------------------------------------------------------
+# Sweep of the data edges
+# ----------------------------------------------------------------------------
+
+# The runs of the sweep: a list of {tag rise_ns return_ns}.
+proc rails::sweep_runs {} {
+    variable sweep_rise_ns
+    variable sweep_return_ns
+    if {[llength $sweep_rise_ns] != [llength $sweep_return_ns]} {
+        error "the sweep has [llength $sweep_rise_ns] rise times and\
+               [llength $sweep_return_ns] return times"
+    }
+    set runs {}
+    set index 0
+    foreach rise $sweep_rise_ns back $sweep_return_ns {
+        lappend runs [list s$index $rise $back]
+        incr index
+    }
+    return $runs
+}
+
+# Piecewise-linear source of one rail: it rises RISE ns after each CLK fall
+# that starts a bit equal to VALUE and returns RETURN ns after the next CLK
+# rise, both at their 50 % points.
+proc rails::sweep_source {name node value rise back vdd ramp} {
+    variable sweep_bits
+    variable period_ns
+    set points [list 0 0]
+    set index 0
+    foreach bit $sweep_bits {
+        if {$bit == $value} {
+            set start [expr {($period_ns / 2.0 + $index * $period_ns + $rise) * 1e-9 - $ramp / 2.0}]
+            set end [expr {($period_ns + $index * $period_ns + $back) * 1e-9 - $ramp / 2.0}]
+            lappend points $start 0 [expr {$start + $ramp}] $vdd \
+                $end $vdd [expr {$end + $ramp}] 0
+        }
+        incr index
+    }
+    return [format "%-7s %-6s 0 pwl(%s)" $name $node \
+                [join [lmap point $points {format %.9g $point}]]]
+}
+
+# Timed edges and levels of the sweep, from the bits. Edges: name, CLK edge
+# in ns, CLK direction, output, direction. Levels: name, time in ns, Q, Q_N.
+proc rails::sweep_plan {} {
+    variable sweep_bits
+    variable period_ns
+    set edges {}
+    set levels [list reset [expr {$period_ns * 0.75}] 0 1]
+    set last [expr {[llength $sweep_bits] - 2}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set bit [lindex $sweep_bits $k]
+        set fall [expr {$period_ns * 1.5 + $k * $period_ns}]
+        set rise [expr {$fall + $period_ns / 2.0}]
+        set port [expr {$bit ? "Q" : "Q_N"}]
+        if {$k >= 1} {
+            lappend edges eval_$k $fall fall $port rise pre_$k $rise rise $port fall
+        }
+        lappend levels spacer_$k [expr {$fall - $period_ns / 4.0}] 0 0 \
+            bit_$k [expr {$fall + $period_ns / 4.0}] $bit [expr {1 - $bit}]
+    }
+    lappend levels end [expr {$period_ns * ($last + 2.25)}] 0 0
+    return [list $edges $levels]
+}
+
+# Deck of the sweep: one instance of CELL for each of RUNS (from
+# sweep_runs), with its own data sources and LOAD_FF on Q and on Q_N, under
+# one CLK and RESET_B.
+proc rails::sweep_deck {title models vdd cell netlist load_ff runs} {
+    variable slew_ps
+    variable period_ns
+    variable release_ns
+    variable sweep_step_ps
+    variable port_nodes
+
+    set ramp [expr {$slew_ps / 0.6 * 1e-12}]
+    set period [expr {$period_ns * 1e-9}]
+    set first [expr {$period / 2.0 - $ramp / 2.0}]
+    set low [expr {$period / 2.0 - $ramp}]
+    set release [expr {$release_ns * 1e-9}]
+    set half [expr {$vdd / 2.0}]
+    lassign [rails::sweep_plan] edges levels
+    set stop [expr {[lindex $levels end-2] + 0.5}]
+
+    set lines [list "* $title" $models {}]
+    lappend lines [format "Vdd   vdd 0 %g" $vdd]
+    lappend lines [format "Vclk  clk 0 pulse(%g 0 %.9g %.9g %.9g %.9g %.9g)" \
+                       $vdd $first $ramp $ramp $low $period]
+    lappend lines [format "Vrb   rb  0 pwl(0 0 %.9g 0 %.9g %g)" \
+                       $release [expr {$release + $ramp}] $vdd]
+    lappend lines ".include [file normalize $netlist]"
+    foreach run $runs {
+        lassign $run tag rise back
+        set nodes [dict merge $port_nodes [list D d_$tag D_N dn_$tag]]
+        lappend lines [rails::sweep_source Vd_$tag d_$tag 1 $rise $back $vdd $ramp]
+        lappend lines [rails::sweep_source Vdn_$tag dn_$tag 0 $rise $back $vdd $ramp]
+        lappend lines [measure::instance $tag $cell $netlist $nodes {Q Q_N}]
+        lappend lines [format "Cq_$tag  q_$tag   0 %gf" $load_ff]
+        lappend lines [format "Cqn_$tag q_n_$tag 0 %gf" $load_ff]
+    }
+
+    lappend lines {} .control "set num_threads=1" [format "tran %gp %gn" $sweep_step_ps $stop]
+    foreach run $runs {
+        set tag [lindex $run 0]
+        foreach {name at clock port direction} $edges {
+            set window [expr {$at - 1.0}]
+            lappend lines [format \
+                "meas tran %s_%s trig v(clk) val=%g td=%gn %s=1 targ v(%s) val=%g td=%gn %s=1" \
+                $tag $name $half $window $clock [rails::probe $tag $port] \
+                $half $window $direction]
+        }
+        foreach {name at q q_n} $levels {
+            foreach port {Q Q_N} {
+                lappend lines [format "meas tran %s_%s_%s find v(%s) at=%gn" \
+                                   $tag [string tolower $port] $name \
+                                   [rails::probe $tag $port] $at]
+            }
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Delays of each of RUNS from the log of a sweep deck, once every level is
+# right: a dict tag -> {eval_q {ps ...} eval_q_n {...} pre_q {...}
+# pre_q_n {...}}, each list in the order of the bits.
+proc rails::sweep_read {text vdd runs} {
+    variable period_ns
+    lassign [rails::sweep_plan] edges levels
+    set result [dict create]
+    foreach run $runs {
+        set tag [lindex $run 0]
+        set names {}
+        foreach {name at q q_n} $levels {
+            lappend names ${tag}_q_$name ${tag}_q_n_$name
+        }
+        foreach {name at clock port direction} $edges {
+            lappend names ${tag}_$name
+        }
+        set values [measure::values $text $names]
+        foreach {name at q q_n} $levels {
+            foreach port {Q Q_N} expected [list $q $q_n] {
+                set key ${tag}_[string tolower $port]_$name
+                if {[measure::level $key [dict get $values $key] $vdd] != $expected} {
+                    error "$key: $port is [expr {1 - $expected}] at $at ns\
+                           where the bench expects $expected"
+                }
+            }
+        }
+        set delays [dict create eval_q {} eval_q_n {} pre_q {} pre_q_n {}]
+        foreach {name at clock port direction} $edges {
+            set delay [expr {[dict get $values ${tag}_$name] * 1e12}]
+            if {$delay <= 0 || $delay >= $period_ns * 500.0} {
+                error "${tag}_$name = $delay ps is outside the half period after CLK"
+            }
+            set key [expr {$clock eq "fall" ? "eval" : "pre"}]_[string tolower $port]
+            dict lappend delays $key $delay
+        }
+        dict set result $tag $delays
+    }
+    return $result
+}
+
+# Skews of one run: the largest difference between a delay of Q and one of
+# Q_N, for each edge.
+proc rails::sweep_skews {delays} {
+    set result [dict create]
+    foreach phase {eval pre} {
+        set q [dict get $delays ${phase}_q]
+        set q_n [dict get $delays ${phase}_q_n]
+        if {[llength $q] == 0 || [llength $q_n] == 0} {
+            error "skew_$phase: the run has no delay of [expr {[llength $q] ? "Q_N" : "Q"}]"
+        }
+        foreach value [concat $q $q_n] {
+            if {![measure::finite $value] || $value <= 0} {
+                error "skew_$phase: delay '$value' is not a positive number"
+            }
+        }
+        set q [lsort -real $q]
+        set q_n [lsort -real $q_n]
+        dict set result skew_${phase}_ps [expr {max([lindex $q end] - [lindex $q_n 0],
+                                                    [lindex $q_n end] - [lindex $q 0])}]
+    }
+    return $result
+}
+
+# The greatest of VALUES (a dict of tag -> number) with its tag, the first
+# tag where two are equal.
+proc rails::worst {values} {
+    if {[dict size $values] == 0} {
+        error "no value to take the worst of"
+    }
+    set best ""
+    dict for {tag value} $values {
+        if {![measure::finite $value]} {
+            error "$tag: '$value' is not a number"
+        }
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $tag $value]
+        }
+    }
+    return $best
+}
+
+# Runs every run of the sweep as a deck of its own in FOLDER/TAG, at most
+# WORKERS at once, and returns the skews of every run: a dict tag ->
+# {skew_eval_ps X skew_pre_ps Y}.
+proc rails::sweep {folder title models vdd cell netlist load_ff {workers 4}} {
+    set queue {}
+    foreach run [rails::sweep_runs] {
+        set tag [lindex $run 0]
+        set sub [file join $folder $tag]
+        set deck [measure::write_deck $sub sweep.sp \
+                      [rails::sweep_deck "$title, run $tag" $models $vdd $cell $netlist $load_ff [list $run]]]
+        lappend queue [list $run $deck $sub]
+    }
+
+    # Runs start in order and are read in order; every run is waited for
+    # before the first failure is raised, so that none is left behind.
+    set running {}
+    set result [dict create]
+    set failure ""
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $queue] > 0 && [llength $running] < $workers} {
+            lassign [lindex $queue 0] run deck sub
+            set queue [lrange $queue 1 end]
+            if {[catch {measure::start_ngspice $deck $sub} handle]} {
+                if {$failure eq ""} { set failure "[lindex $run 0]: $handle" }
+                continue
+            }
+            lappend running [list $run $handle]
+        }
+        if {[llength $running] == 0} {
+            continue
+        }
+        lassign [lindex $running 0] run handle
+        set running [lrange $running 1 end]
+        set tag [lindex $run 0]
+        if {[catch {
+            set text [measure::finish_ngspice $handle]
+            dict set result $tag [rails::sweep_skews [dict get [rails::sweep_read $text $vdd [list $run]] $tag]]
+        } message]} {
+            if {$failure eq ""} { set failure "$tag: $message" }
+        }
+    }
+    if {$failure ne ""} {
+        error "sweep run $failure"
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -494,8 +761,31 @@ proc rails::main {arguments} {
     foreach name {q_rise_ps q_n_rise_ps q_fall_ps q_n_fall_ps} {
         puts [measure::figure $name [dict get $delays $name]]
     }
-    dict for {name value} [rails::skews $delays] {
-        puts [measure::figure $name $value]
+    set reference [rails::skews $delays]
+    foreach phase {eval pre} {
+        puts [measure::figure skew_${phase}_ref_ps [dict get $reference skew_${phase}_ps]]
+        puts [measure::figure skew_${phase}_ref_signed_ps [dict get $reference skew_${phase}_signed_ps]]
+    }
+
+    # Sweep of the data edges. Each skew is the worst of the reference
+    # point and every run of the sweep.
+    set sweep [rails::sweep [file join [dict get $run dir] sweep] "rails sweep, $cell,\
+                   [dict get $run corner]" $models [dict get $run vdd] $cell $netlist $load_ff]
+    set times [dict create]
+    foreach entry [rails::sweep_runs] {
+        lassign $entry tag rise back
+        dict set times $tag [list $rise $back]
+    }
+    foreach phase {eval pre} edge {rise return} index {0 1} {
+        set values [dict create]
+        dict for {tag skews} $sweep {
+            dict set values $tag [dict get $skews skew_${phase}_ps]
+        }
+        lassign [rails::worst $values] tag value
+        puts [measure::figure skew_${phase}_sweep_ps $value]
+        puts [measure::figure skew_${phase}_sweep_${edge}_ns [lindex [dict get $times $tag] $index] 2]
+        puts [measure::figure skew_${phase}_ps \
+                  [lindex [rails::worst [dict create ref [dict get $reference skew_${phase}_ps] sweep $value]] 1]]
     }
 
     # Wiring capacitance. The skews stand printed above when the netlist
