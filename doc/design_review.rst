@@ -535,9 +535,20 @@ of the kit pair (figures gums_wddlff_1.area_um2 and area_ratio_wddlff_1 of
 `signoff run`). met1 covers 29.59 % of the area between the rails
 (scripts/met1_share.py), against 11.80 % for dfrtp_1. The clock nets that
 cross the whole cell carry the most wiring in the extracted netlist: CK
-15.67 fF, CKD3 10.66 fF, CKD1 10.40 fF, P0B 9.26 fF and RST 7.99 fF. The
-rails figures of benches/rails.tcl on the netlist of `signoff extract` are
-listed below.
+15.70 fF, CKD3 10.66 fF, CKD1 10.40 fF, P0B 9.26 fF and RST 7.99 fF. A
+VPWR shield in li1 runs between the data input and the cq node of each
+rail, so the extracted netlist holds no capacitor between D and cq_t or
+between D_N and cq_f.
+
+benches/rails.tcl times the four output edges at a reference point, with
+each rail of the data rising a quarter period after CLK falls, and then
+sweeps the data edges. Each of its 12 runs drives the bits 0 0 0 1 0 1 1 1
+0 0, which hold every pattern of previous, present and next bit, with the
+rails rising 0.15 to 0.7 ns after CLK falls and returning to the spacer 0.1
+to 0.65 ns after it rises, in steps of 0.05 ns. A run's skew is the largest difference between a
+delay of Q and one of Q_N, and each skew figure is the worst of the
+reference point and every run. The figures on the netlist of `signoff
+extract` are listed below.
 
 .. list-table:: Rails figures of the drawn gums_wddlff_1, 5 fF on Q and Q_N
    :header-rows: 1
@@ -547,21 +558,25 @@ listed below.
      - tt_025C_1v80
      - ss_100C_1v60
      - Limit
-   * - CLK falling to Q rising, to Q_N rising
-     - 591.214 ps, 591.214 ps
-     - 923.346 ps, 923.346 ps
+   * - CLK falling to Q rising, to Q_N rising, reference point
+     - 592.704 ps, 592.704 ps
+     - 925.851 ps, 925.851 ps
      -
-   * - CLK rising to Q falling, to Q_N falling
-     - 414.234 ps, 414.234 ps
-     - 661.418 ps, 661.419 ps
+   * - CLK rising to Q falling, to Q_N falling, reference point
+     - 415.482 ps, 415.482 ps
+     - 663.383 ps, 663.384 ps
      -
-   * - skew_eval_ps
-     - 0.000
-     - 0.000
+   * - Skews of the reference point, evaluation and precharge
+     - 0.000 ps, 0.001 ps
+     - 0.000 ps, 0.001 ps
+     -
+   * - skew_eval_ps, and the rise time of its worst run
+     - 0.240 (0.40 ns)
+     - 0.407 (0.60 ns)
      - 2
-   * - skew_pre_ps
-     - 0.001
-     - 0.001
+   * - skew_pre_ps, and the return time of its worst run
+     - 0.008 (0.35 ns)
+     - 0.013 (0.55 ns)
      - 2
    * - Wiring of Q and of Q_N
      - 0.4582 fF, 0.4582 fF
@@ -574,9 +589,12 @@ listed below.
 
 These come from the bench rails_wddlff_1 of `signoff run signoff/gums.toml`.
 The load slope of Q at tt is 18.32 ps/fF between 5 and 7 fF, and 2 fF more
-on Q_N alone moves the signed skew_eval by -36.63 ps, as tests/rails.test
-checks. The planted fault rail_detour (2 um of met1 on Q only) raises
-cap_mismatch_pct to 61.9 % in the faults check of the same run.
+on Q_N alone moves the signed skew of the reference point by -36.63 ps, as
+tests/rails.test checks. The planted fault rail_detour (2 um of met1 on Q
+only) raises cap_mismatch_pct to 61.9 % in the faults check of the same
+run. The planted fault data_coupling leaves the shield out, so that D
+couples 53.4 aF to cq_t, and raises skew_eval_ps to 2.766 ps at ss in the
+same check.
 
 Its reset leaves a failing window of the recovery kind: a release 450 to
 1170 ps before CLK rises at tt, or from 690 ps to at least 1200 ps at ss,

@@ -462,6 +462,19 @@ proc gums::wddlff::m1 {r x0 x1} {
     return [list [list metal1 [expr {min($x0, $x1)}] [expr {$y - 0.07}] [expr {max($x0, $x1)}] [expr {$y + 0.07}]]]
 }
 
+# li1 from the VPWR rail down to Y0, filling the space between the li1
+# stripes of columns a and b less the li1 spacing on both sides. The space
+# must leave the li1 width.
+proc gums::wddlff::shield {a b y0} {
+    set x0 [expr {min($a, $b) + 0.085 + 0.17}]
+    set x1 [expr {max($a, $b) - 0.085 - 0.17}]
+    if {$x1 - $x0 < 0.17 - 1e-9} {
+        error "gums: no room for a li1 shield between [format %.3f $a] and [format %.3f $b]"
+    }
+    set top [dict get [gums::rule rail VPWR li1] bottom]
+    return [list [list locali $x0 $y0 $x1 [expr {$top + 0.01}]]]
+}
+
 # A full stripe from the n contact to the p contact of column x
 proc gums::wddlff::stripe {x nw pw} {
     return [gums::wddlff::li_v $x [gums::wddlff::contact_edge n $nw] [gums::wddlff::contact_edge p $pw]]
@@ -545,6 +558,11 @@ proc gums::wddlff::half_wiring {cell at} {
     # DATA: the pass device's contact reaches down over R2 and R3 (pin); R4
     # lies too near the CK pad of the pass device's gate
     lappend s {*}[gums::wddlff::li_v $C2 R2 $p042]
+
+    # A VPWR shield in li1 between DATA and cq, from the rail down past the
+    # end of the DATA wire, at the li1 spacing from both: the data input
+    # faces a supply and not the rail's own output clock
+    lappend s {*}[gums::wddlff::shield $C2 $D1 0.935]
 
     # cq and CKQ, the rail's own output clock
     lappend s {*}[gums::wddlff::stripe $D1 [{*}$w MN_cq1] [{*}$w MP_cq1]]

@@ -231,7 +231,7 @@ Those marked planned do not exist yet.
 
 The build times below were measured on an eight-core machine of this project with `/usr/bin/time`.
 The test and CI rows come from fresh-clone runs of `bash .ci/run` at commit 4041be3, which added the schematic study of the sense-amplifier register (tests/wddlff_schematic.test) at both corners.
-The `make` row was taken in the working tree at commit c06fa8d and the `signoff run` row in the working tree of the drawn dual-rail register, both on eight cores only, and the characterisation row is older.
+The `make` row was taken in the working tree at commit c06fa8d and the `signoff run` row in the working tree of the li1 shield of gums_wddlff_1 and the sweep of its rails bench, both on eight cores only, and the characterisation row is older.
 The two-core figures are taken with `taskset -c 0,1` in front of the command.
 
 | Command | Two cores | Eight cores |
@@ -239,14 +239,14 @@ The two-core figures are taken with `taskset -c 0,1` in front of the command.
 | `make` | not measured | 154.4 s |
 | characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
 | `tclsh tests/all.tcl`, sum of the suite times | 1551.8 s | 805.7 s |
-| `signoff run signoff/gums.toml` | not measured | 63.0 s |
+| `signoff run signoff/gums.toml` | not measured | 272.3 s |
 | `bash .ci/run` on a fresh clone | 1822.9 s | 1050.4 s |
 
 Characterisation is most of `make`.
 It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
 The test suites run one after the other, and the ngspice runs of wddlff_schematic.test, char.test, tcq.test, rails.test and wddlff.test take most of their time.
 wddlff_schematic.test starts 17 processes at once, each running one single-threaded ngspice at a time, and takes 264.8 s on eight cores and 942.1 s on two.
-The `signoff run` time includes the rails bench and the planted fault, which builds the register again.
+The `signoff run` time includes the rails bench, whose sweep of the data edges runs 12 decks of 103 ns at each corner, four at a time, and the two planted faults, each of which builds the register again and runs that bench.
 
 ## 9. Open Items
 
