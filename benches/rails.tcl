@@ -97,12 +97,57 @@ proc rails::data_source {name node starts vdd ramp} {
                 [join [lmap point $points {format %.9g $point}]]]
 }
 
+# The 0 to 100 % time of every ramp, in s: a straight ramp of 50 ps from
+# 20 to 80 % runs 0 to 100 % in 83.33 ps.
+proc rails::ramp {} {
+    variable slew_ps
+    return [expr {$slew_ps / 0.6 * 1e-12}]
+}
+
+# The supply, CLK and RESET_B sources of every deck. CLK is high from 0
+# and falls at the half period; RESET_B rises at release_ns.
+proc rails::clock_lines {vdd} {
+    variable period_ns
+    variable release_ns
+    set ramp [rails::ramp]
+    set period [expr {$period_ns * 1e-9}]
+    set first [expr {$period / 2.0 - $ramp / 2.0}]
+    set low [expr {$period / 2.0 - $ramp}]
+    set release [expr {$release_ns * 1e-9}]
+    return [list \
+        [format "Vdd   vdd 0 %g" $vdd] \
+        [format "Vclk  clk 0 pulse(%g 0 %.9g %.9g %.9g %.9g %.9g)" \
+             $vdd $first $ramp $ramp $low $period] \
+        [format "Vrb   rb  0 pwl(0 0 %.9g 0 %.9g %g)" \
+             $release [expr {$release + $ramp}] $vdd]]
+}
+
+# Measurement lines of the DUT tagged TAG: a delay from CLK for each of
+# EDGES {name at clock port direction}, read from 1 ns before the CLK edge,
+# and the levels of Q and Q_N at each of STATES {name at q q_n}.
+proc rails::meas_lines {tag edges states vdd} {
+    set half [expr {$vdd / 2.0}]
+    set lines {}
+    foreach {figure at clock port direction} $edges {
+        set window [expr {$at - 1.0}]
+        lappend lines [format \
+            "meas tran %s_%s trig v(clk) val=%g td=%gn %s=1 targ v(%s) val=%g td=%gn %s=1" \
+            $tag $figure $half $window $clock [rails::probe $tag $port] \
+            $half $window $direction]
+    }
+    foreach {state at q q_n} $states {
+        foreach port {Q Q_N} {
+            lappend lines [format "meas tran %s_%s_%s find v(%s) at=%gn" \
+                               $tag [string tolower $port] $state \
+                               [rails::probe $tag $port] $at]
+        }
+    }
+    return $lines
+}
+
 # MODELS is the deck text that loads the models, temperature and options.
 # Each DUT is a dict: tag, cell, netlist, load_q_ff, load_q_n_ff.
 proc rails::deck {title models vdd duts} {
-    variable slew_ps
-    variable period_ns
-    variable release_ns
     variable stop_ns
     variable step_ps
     variable port_nodes
@@ -110,24 +155,12 @@ proc rails::deck {title models vdd duts} {
     variable edges
     variable states
 
-    # A straight ramp of 50 ps from 20 to 80 % runs 0 to 100 % in 83.33 ps.
-    set ramp [expr {$slew_ps / 0.6 * 1e-12}]
-    set period [expr {$period_ns * 1e-9}]
-    set first [expr {$period / 2.0 - $ramp / 2.0}]
-    set low [expr {$period / 2.0 - $ramp}]
-    set release [expr {$release_ns * 1e-9}]
-    set half [expr {$vdd / 2.0}]
-
     # Sources
     set lines [list "* $title" $models {}]
-    lappend lines [format "Vdd   vdd 0 %g" $vdd]
-    lappend lines [format "Vclk  clk 0 pulse(%g 0 %.9g %.9g %.9g %.9g %.9g)" \
-                       $vdd $first $ramp $ramp $low $period]
-    lappend lines [format "Vrb   rb  0 pwl(0 0 %.9g 0 %.9g %g)" \
-                       $release [expr {$release + $ramp}] $vdd]
+    lappend lines {*}[rails::clock_lines $vdd]
     foreach {port starts} $data {
         set node [dict get $port_nodes $port]
-        lappend lines [rails::data_source V$node $node $starts $vdd $ramp]
+        lappend lines [rails::data_source V$node $node $starts $vdd [rails::ramp]]
     }
     lappend lines {}
 
@@ -145,21 +178,7 @@ proc rails::deck {title models vdd duts} {
     lappend lines {} .control "set num_threads=1" \
         [format "tran %gp %gn" $step_ps $stop_ns]
     foreach dut $duts {
-        set tag [dict get $dut tag]
-        foreach {figure at clock port direction} $edges {
-            set window [expr {$at - 1.0}]
-            lappend lines [format \
-                "meas tran %s_%s trig v(clk) val=%g td=%gn %s=1 targ v(%s) val=%g td=%gn %s=1" \
-                $tag $figure $half $window $clock [rails::probe $tag $port] \
-                $half $window $direction]
-        }
-        foreach {state at q q_n} $states {
-            foreach port {Q Q_N} {
-                lappend lines [format "meas tran %s_%s_%s find v(%s) at=%gn" \
-                                   $tag [string tolower $port] $state \
-                                   [rails::probe $tag $port] $at]
-            }
-        }
+        lappend lines {*}[rails::meas_lines [dict get $dut tag] $edges $states $vdd]
     }
     lappend lines .endc .end
     return [join $lines \n]\n
@@ -175,19 +194,24 @@ proc rails::deck {title models vdd duts} {
 proc rails::check_levels {text vdd duts} {
     variable states
     foreach dut $duts {
-        set tag [dict get $dut tag]
-        set names {}
-        foreach {state at q q_n} $states {
-            lappend names ${tag}_q_$state ${tag}_q_n_$state
-        }
-        set values [measure::values $text $names]
-        foreach {state at q q_n} $states {
-            foreach port {Q Q_N} expected [list $q $q_n] {
-                set name ${tag}_[string tolower $port]_$state
-                if {[measure::level $name [dict get $values $name] $vdd] != $expected} {
-                    error "$name: $port is [expr {1 - $expected}] at $at ns\
-                           where the bench expects $expected"
-                }
+        rails::check_states $text $vdd [dict get $dut tag] $states
+    }
+}
+
+# Levels of Q and Q_N of the DUT tagged TAG at each of STATES {name at q
+# q_n}, from the log of a deck run.
+proc rails::check_states {text vdd tag states} {
+    set names {}
+    foreach {state at q q_n} $states {
+        lappend names ${tag}_q_$state ${tag}_q_n_$state
+    }
+    set values [measure::values $text $names]
+    foreach {state at q q_n} $states {
+        foreach port {Q Q_N} expected [list $q $q_n] {
+            set name ${tag}_[string tolower $port]_$state
+            if {[measure::level $name [dict get $values $name] $vdd] != $expected} {
+                error "$name: $port is [expr {1 - $expected}] at $at ns\
+                       where the bench expects $expected"
             }
         }
     }
@@ -324,33 +348,19 @@ proc rails::sweep_plan {} {
 # sweep_runs), with its own data sources and LOAD_FF on Q and on Q_N, under
 # one CLK and RESET_B.
 proc rails::sweep_deck {title models vdd cell netlist load_ff runs} {
-    variable slew_ps
-    variable period_ns
-    variable release_ns
     variable sweep_step_ps
     variable port_nodes
-
-    set ramp [expr {$slew_ps / 0.6 * 1e-12}]
-    set period [expr {$period_ns * 1e-9}]
-    set first [expr {$period / 2.0 - $ramp / 2.0}]
-    set low [expr {$period / 2.0 - $ramp}]
-    set release [expr {$release_ns * 1e-9}]
-    set half [expr {$vdd / 2.0}]
     lassign [rails::sweep_plan] edges levels
     set stop [expr {[lindex $levels end-2] + 0.5}]
 
     set lines [list "* $title" $models {}]
-    lappend lines [format "Vdd   vdd 0 %g" $vdd]
-    lappend lines [format "Vclk  clk 0 pulse(%g 0 %.9g %.9g %.9g %.9g %.9g)" \
-                       $vdd $first $ramp $ramp $low $period]
-    lappend lines [format "Vrb   rb  0 pwl(0 0 %.9g 0 %.9g %g)" \
-                       $release [expr {$release + $ramp}] $vdd]
+    lappend lines {*}[rails::clock_lines $vdd]
     lappend lines ".include [file normalize $netlist]"
     foreach run $runs {
         lassign $run tag rise back
         set nodes [dict merge $port_nodes [list D d_$tag D_N dn_$tag]]
-        lappend lines [rails::sweep_source Vd_$tag d_$tag 1 $rise $back $vdd $ramp]
-        lappend lines [rails::sweep_source Vdn_$tag dn_$tag 0 $rise $back $vdd $ramp]
+        lappend lines [rails::sweep_source Vd_$tag d_$tag 1 $rise $back $vdd [rails::ramp]]
+        lappend lines [rails::sweep_source Vdn_$tag dn_$tag 0 $rise $back $vdd [rails::ramp]]
         lappend lines [measure::instance $tag $cell $netlist $nodes {Q Q_N}]
         lappend lines [format "Cq_$tag  q_$tag   0 %gf" $load_ff]
         lappend lines [format "Cqn_$tag q_n_$tag 0 %gf" $load_ff]
@@ -358,21 +368,7 @@ proc rails::sweep_deck {title models vdd cell netlist load_ff runs} {
 
     lappend lines {} .control "set num_threads=1" [format "tran %gp %gn" $sweep_step_ps $stop]
     foreach run $runs {
-        set tag [lindex $run 0]
-        foreach {name at clock port direction} $edges {
-            set window [expr {$at - 1.0}]
-            lappend lines [format \
-                "meas tran %s_%s trig v(clk) val=%g td=%gn %s=1 targ v(%s) val=%g td=%gn %s=1" \
-                $tag $name $half $window $clock [rails::probe $tag $port] \
-                $half $window $direction]
-        }
-        foreach {name at q q_n} $levels {
-            foreach port {Q Q_N} {
-                lappend lines [format "meas tran %s_%s_%s find v(%s) at=%gn" \
-                                   $tag [string tolower $port] $name \
-                                   [rails::probe $tag $port] $at]
-            }
-        }
+        lappend lines {*}[rails::meas_lines [lindex $run 0] $edges $levels $vdd]
     }
     lappend lines .endc .end
     return [join $lines \n]\n
@@ -387,23 +383,12 @@ proc rails::sweep_read {text vdd runs} {
     set result [dict create]
     foreach run $runs {
         set tag [lindex $run 0]
+        rails::check_states $text $vdd $tag $levels
         set names {}
-        foreach {name at q q_n} $levels {
-            lappend names ${tag}_q_$name ${tag}_q_n_$name
-        }
         foreach {name at clock port direction} $edges {
             lappend names ${tag}_$name
         }
         set values [measure::values $text $names]
-        foreach {name at q q_n} $levels {
-            foreach port {Q Q_N} expected [list $q $q_n] {
-                set key ${tag}_[string tolower $port]_$name
-                if {[measure::level $key [dict get $values $key] $vdd] != $expected} {
-                    error "$key: $port is [expr {1 - $expected}] at $at ns\
-                           where the bench expects $expected"
-                }
-            }
-        }
         set delays [dict create eval_q {} eval_q_n {} pre_q {} pre_q_n {}]
         foreach {name at clock port direction} $edges {
             set delay [expr {[dict get $values ${tag}_$name] * 1e12}]
