@@ -55,13 +55,12 @@ proc measure::start_ngspice {deck folder} {
     puts $handle "set num_threads=1"
     close $handle
 
+    # The shell runs ngspice in FOLDER and writes the log, so that the pipe
+    # that Tcl reads stays empty and the caller's folder does not change
     set log [file join $folder [file rootname [file tail $deck]].log]
-    set here [pwd]
-    cd $folder
-    # The shell writes the log, so that the pipe that Tcl reads stays empty
-    set channel [open |[list sh -c {exec ngspice -b "$1" > "$2" 2>&1} sh \
-                             [file normalize $deck] [file normalize $log]] r]
-    cd $here
+    set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh \
+                             [file normalize $folder] [file normalize $deck] \
+                             [file normalize $log]] r]
     return [list $channel $deck $log]
 }
 
