@@ -445,8 +445,8 @@ proc rails::worst {values} {
 }
 
 # Runs every run of the sweep as a deck of its own in FOLDER/TAG, at most
-# WORKERS at once, and returns the skews of every run: a dict tag ->
-# {skew_eval_ps X skew_pre_ps Y}.
+# WORKERS at once, and returns the times and skews of every run: a dict
+# tag -> {rise_ns R return_ns B skew_eval_ps X skew_pre_ps Y}.
 proc rails::sweep {folder title models vdd cell netlist load_ff {workers 4}} {
     set queue {}
     foreach run [rails::sweep_runs] {
@@ -480,7 +480,8 @@ proc rails::sweep {folder title models vdd cell netlist load_ff {workers 4}} {
         set tag [lindex $run 0]
         if {[catch {
             set text [measure::finish_ngspice $handle]
-            dict set result $tag [rails::sweep_skews [dict get [rails::sweep_read $text $vdd [list $run]] $tag]]
+            dict set result $tag [dict merge [dict create rise_ns [lindex $run 1] return_ns [lindex $run 2]] \
+                [rails::sweep_skews [dict get [rails::sweep_read $text $vdd [list $run]] $tag]]]
         } message]} {
             if {$failure eq ""} { set failure "$tag: $message" }
         }
@@ -756,19 +757,14 @@ proc rails::main {arguments} {
     # point and every run of the sweep.
     set sweep [rails::sweep [file join [dict get $run dir] sweep] "rails sweep, $cell,\
                    [dict get $run corner]" $models [dict get $run vdd] $cell $netlist $load_ff]
-    set times [dict create]
-    foreach entry [rails::sweep_runs] {
-        lassign $entry tag rise back
-        dict set times $tag [list $rise $back]
-    }
-    foreach phase {eval pre} edge {rise return} index {0 1} {
+    foreach phase {eval pre} edge {rise return} {
         set values [dict create]
-        dict for {tag skews} $sweep {
-            dict set values $tag [dict get $skews skew_${phase}_ps]
+        dict for {tag run} $sweep {
+            dict set values $tag [dict get $run skew_${phase}_ps]
         }
         lassign [rails::worst $values] tag value
         puts [measure::figure skew_${phase}_sweep_ps $value]
-        puts [measure::figure skew_${phase}_sweep_${edge}_ns [lindex [dict get $times $tag] $index] 2]
+        puts [measure::figure skew_${phase}_sweep_${edge}_ns [dict get $sweep $tag ${edge}_ns] 2]
         puts [measure::figure skew_${phase}_ps \
                   [lindex [rails::worst [dict create ref [dict get $reference skew_${phase}_ps] sweep $value]] 1]]
     }

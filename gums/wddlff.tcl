@@ -557,12 +557,13 @@ proc gums::wddlff::half_wiring {cell at} {
 
     # DATA: the pass device's contact reaches down over R2 and R3 (pin); R4
     # lies too near the CK pad of the pass device's gate
-    lappend s {*}[gums::wddlff::li_v $C2 R2 $p042]
+    set data [gums::wddlff::li_v $C2 R2 $p042]
+    lappend s {*}$data
 
-    # A VPWR shield in li1 between DATA and cq, from the rail down past the
-    # end of the DATA wire, at the li1 spacing from both: the data input
-    # faces a supply and not the rail's own output clock
-    lappend s {*}[gums::wddlff::shield $C2 $D1 0.935]
+    # A VPWR shield in li1 between DATA and cq, from the rail down to 0.17 um
+    # past the end of the DATA wire, at the li1 spacing from both: the data
+    # input faces a supply and not the rail's own output clock
+    lappend s {*}[gums::wddlff::shield $C2 $D1 [expr {[lindex $data 0 2] - 0.17}]]
 
     # cq and CKQ, the rail's own output clock
     lappend s {*}[gums::wddlff::stripe $D1 [{*}$w MN_cq1] [{*}$w MP_cq1]]
