@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------
+* nomodels.lib    Empty model library for cells without devices
+* ----------------------------------------------------------------------------
+.lib tt
+.endl tt
