@@ -272,7 +272,7 @@ proc char::predict {table previous point} {
 
 proc char::measure_checks {ctx result} {
     set ctx [char::at_load $ctx [lindex [char::loads [dict get $ctx cell]] 0]]
-    char::command [dict get $ctx id] "option trtol=[char::grid trtol_checks]"
+    char::accuracy [dict get $ctx id] [char::grid trtol_checks] [char::grid check_step]
     set data [char::role $ctx data]
     foreach kind {setup hold} {
         foreach level {1 0} {
@@ -285,7 +285,7 @@ proc char::measure_checks {ctx result} {
             dict set result check,$pin,$kind,rise [char::check_table $ctx $kind 1]
         }
     }
-    char::command [dict get $ctx id] "option trtol=[char::grid trtol_tables]"
+    char::accuracy [dict get $ctx id] [char::grid trtol_tables] ""
     return $result
 }
 
@@ -301,7 +301,7 @@ proc char::pulse_width {ctx pin level bit clock data guess} {
 
 proc char::measure_pulses {ctx result} {
     set ctx [char::at_load $ctx [lindex [char::loads [dict get $ctx cell]] 0]]
-    char::command [dict get $ctx id] "option trtol=[char::grid trtol_checks]"
+    char::accuracy [dict get $ctx id] [char::grid trtol_checks] [char::grid check_step]
     set clock [char::role $ctx clock]
     set data [char::role $ctx data]
     set guess [expr {2 * [char::ramp [char::grid pulse_slew]]}]
@@ -329,7 +329,7 @@ proc char::measure_pulses {ctx result} {
         }
         dict set result pulse,$pin,low [char::greatest $widths]
     }
-    char::command [dict get $ctx id] "option trtol=[char::grid trtol_tables]"
+    char::accuracy [dict get $ctx id] [char::grid trtol_tables] ""
     return $result
 }
 

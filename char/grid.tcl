@@ -6,9 +6,10 @@ namespace eval char {
     variable grid
     # Times in ns, loads in pF for drive 1. The reference point of the
     # Verilog specify delays (slew 0.05, load 0.005) is an entry of both.
-    # Timing checks are searched with a looser truncation error (trtol),
-    # which moves them by 2 ps at most against the 10 ps and more by which
-    # sign-off tries them; delay and slew tables keep the sign-off value.
+    # Timing checks are searched with a looser truncation error (trtol)
+    # and a time step of at most check_step; a step of 1 ps moved none of
+    # them by more than the 1 ps resolution. Delay and slew tables keep the
+    # sign-off truncation error and a step of a twentieth of the window.
     # The slew 0.7 holds the bend of the RESET_B to Q transition at ss,
     # which is flat up to about 0.6 ns and then rises.
     set grid [dict create \
@@ -25,6 +26,7 @@ namespace eval char {
         leak_settle     1e-3 \
         trtol_tables    0.15 \
         trtol_checks    1 \
+        check_step      0.005 \
     ]
 }
 

@@ -122,7 +122,7 @@ proc char::open_session {cell corner_name netlist folder} {
 
     set id session[incr session_count]
     set sessions($id) [dict create channel $channel cell $cell family $family \
-        corner $corner folder $folder marker 0 log [open [file join $folder session.log] w]]
+        corner $corner folder $folder marker 0 max_step "" log [open [file join $folder session.log] w]]
     char::command $id ""
     return $id
 }
@@ -134,6 +134,14 @@ proc char::shell_quote {text} {
 proc char::session {id key} {
     variable sessions
     return [dict get $sessions($id) $key]
+}
+
+# Truncation error and largest time step of the trials that follow; an
+# empty step leaves the step to run_trial.
+proc char::accuracy {id trtol max_step} {
+    variable sessions
+    char::command $id "option trtol=$trtol"
+    dict set sessions($id) max_step $max_step
 }
 
 proc char::close_session {id} {

@@ -88,8 +88,14 @@ proc char::run_trial {id waves loads stop measures {vectors {}}} {
     # The run goes 10 ps past the stop, so that a level read at the stop
     # lies inside it.
     set step [expr {$stop / 200.0}]
+    set limit [char::session $id max_step]
+    if {$limit eq ""} {
+        set limit [expr {$step * 10}]
+    } else {
+        set step [expr {min($step, $limit)}]
+    }
     lappend lines "destroy all"
-    lappend lines [format "tran %.6gn %.9gn 0 %.6gn" $step [expr {$stop + 0.01}] [expr {$step * 10}]]
+    lappend lines [format "tran %.6gn %.9gn 0 %.6gn" $step [expr {$stop + 0.01}] $limit]
     foreach {name expression} $vectors {
         lappend lines "let $name = $expression"
     }

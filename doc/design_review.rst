@@ -79,8 +79,8 @@ open figure stands in signoff/pending until then.
        load.
      - scripts/size.tcl, with its stub tests in tests/size.test. The
        tcq_imbalance_dffr_1 row is met at both corners by ``signoff run``
-       (1.97 % at tt, 1.42 % at ss), and so is the row of 20 fF (0.78 %
-       and 3.22 %). The rows of the other cells come with those cells.
+       (1.86 % at tt, 1.80 % at ss), and so is the row of 20 fF (0.87 %
+       and 3.56 %). The rows of the other cells come with those cells.
    * - R4
      - high
      - Characterisation with one ngspice process per point and a 0.5 ps
@@ -331,11 +331,11 @@ is drawn, and the figures it affects stay open in signoff/pending.
 5. Findings of the Layout
 =========================
 
-Drawing gums_wddlff_1 and simulating its extracted netlist raised the two
-findings below. Each changed the circuit or the template of the drawn cell
-(Section 7).
+Drawing the cells and simulating their extracted netlists raised the
+findings below. L1 and L2 changed the circuit or the template of the drawn
+gums_wddlff_1 (Section 7), and L3 the circuit of gums_dffr_1.
 
-.. list-table:: Findings L1 and L2
+.. list-table:: Findings L1 to L3
    :header-rows: 1
    :widths: 5 30 25 15 25
 
@@ -367,6 +367,12 @@ findings below. Each changed the circuit or the template of the drawn cell
      - met at tt and ss
      - tests/wddlff.test and benches/rails.tcl on the netlist of `signoff
        extract`
+   * - L3
+     - gums_dffr_1 cleared its master through the feedback while CLK was
+       high, so a RESET_B release up to 310 ps after the edge still took it.
+     - RESET_B clears the master in both clock phases.
+     - met at tt and ss
+     - tests/release.test, tests/checks.test
 
 
 6. Review of the Drawn Register and the Sense-Amplifier Circuit

@@ -8,19 +8,21 @@ namespace eval gums::dff {
     # Columns from left to right. c: contact column (p net, n net),
     # g: gate column (p device, n device), z: empty slot between chains.
     variable columns {
-        c A0 p2    VGND
+        c A0 p2    x
         g a0 MP_mf  MN_mi
         c A1 M     n1
         g a1 MP_di  MN_di
         c A2 p1    M
         g a2 MP_mi  MN_mf
         c A3 VPWR  n2
-        g a3 MP_mfr MN_mfr
-        c A4 p2    n3
-        g a4 MP_mfb MN_mfb
-        c A5 VPWR  VGND
+        g a3 MP_mfb MN_mfb
+        c A4 p2    x
+        z Z0 -     -
+        c A5 M     x
+        g a4 MP_mr  MN_mr
+        c A6 VPWR  VGND
         g a5 MP_mb  MN_mb
-        c A6 MB    MB
+        c A7 MB    MB
         z Z1 -     -
         c K0 CKB   CKB
         g k0 MP_ckb MN_ckb
@@ -60,11 +62,11 @@ namespace eval gums::dff {
     variable bars {o o2 O}
 
     # Contact columns with li1 in the channel, which need the wide half pitch
-    variable wide {A1 A2 A6 K0 K1 K2 B0 B1 B3 N1 N2 O1}
+    variable wide {A1 A2 A5 A7 K0 K1 K2 B0 B1 B3 N1 N2 O1}
 
     # Slot widths, contact to contact, of the empty slots; see align
     variable start 0.280
-    variable slots {Z1 0.880 Z2 0.560 Z3 0.560}
+    variable slots {Z0 0.560 Z1 0.560 Z2 0.560 Z3 0.560}
 }
 
 # ----------------------------------------------------------------------------
@@ -283,29 +285,33 @@ proc gums::dff::wire {x} {
     set lane_h_top [expr {$gums::lane(H) + 0.085}]
     set lane_h_bot [expr {$gums::lane(H) - 0.085}]
 
-    # M: both outputs to the inverter gate in lane L
+    # M: input and reset outputs to the inverter gate in lane L
     gums::li_vertical $A1 $lane_l_bot $pc
     gums::li_vertical $A2 $nc $lane_l_top
+    gums::li_vertical $A5 $lane_l_bot $pc
     gums::li_lane L $A1 $a5
 
-    # MB, master side: inverter output to the feedback gate, out on MN
-    gums::li_vertical $A6 $nc $pc
-    gums::li_lane H $a4 $A6
-    gums::via $A6 MN
-    gums::m1_track MN $A6 $B0 $gums::m1_narrow
-
-    # p2 jumper over the VPWR contact
+    # x, the foot of both stacks, and the p2 jumper over the VPWR contact
+    gums::via $A0 MN
+    gums::via $A4 MN
+    gums::via $A5 MN
+    gums::m1_track MN $A0 $A5 $gums::m1_narrow
     gums::via $A0 MP
     gums::via $A4 MP
     gums::m1_track MP $A0 $A4 $gums::m1_narrow
 
-    # RESET_B: master gate, up to MP in Z1, to the slave NAND
+    # MB: feedback gate on MM, across the M wire of A5, and out on MN
+    gums::li_vertical $A7 $nc $pc
     gums::via $a3 MM
-    gums::m1_track MM $a3 $Z1
-    gums::li_vertical $Z1 $lane_c_bot [expr {$pc + 0.085}]
-    gums::via $Z1 MM
-    gums::via $Z1 MP
-    gums::m1_track MP $Z1 $r
+    gums::via $A7 MM
+    gums::m1_track MM $a3 $A7 $gums::m1_narrow
+    gums::via $A7 MN
+    gums::m1_track MN $A7 $B0 $gums::m1_narrow
+
+    # RESET_B: master gate up to MP, along it to the slave NAND
+    gums::li_vertical $a4 $lane_h_bot [expr {$pc + 0.085}]
+    gums::via $a4 MP
+    gums::m1_track MP $a4 $r
     gums::li_vertical $r $lane_h_bot [expr {$pc + 0.085}]
     gums::via $r MP
 

@@ -54,6 +54,11 @@ proc gums::port_directions {cell {circuit ""}} {
 # Bulk is VNB for n and VPB for p, or VGND and VPWR in a cell with taps
 # (gums::bulk). Widths come from gums/sizing.tcl.
 
+# The master's input and feedback stacks share the RESET_B nfet at their
+# foot (x), and the RESET_B pfet pulls M up on its own, so the master is
+# cleared in both clock phases. A release after the rising edge then finds
+# the master already cleared and cannot take the edge.
+
 proc gums::dffr_table {} {
     return {
         MN_ckb  n  CKB  CLK      VGND  clk1_n
@@ -61,7 +66,7 @@ proc gums::dffr_table {} {
         MN_ck   n  CK   CKB      VGND  clk2_n
         MP_ck   p  CK   CKB      VPWR  clk2_p
 
-        MN_mi   n  n1   CKB      VGND  min_n
+        MN_mi   n  n1   CKB      x     min_n
         MN_di   n  M    D        n1    min_n
         MP_mi   p  p1   CK       VPWR  min_p
         MP_di   p  M    D        p1    min_p
@@ -70,11 +75,12 @@ proc gums::dffr_table {} {
         MP_mb   p  MB   M        VPWR  fwd_p
 
         MN_mf   n  M    CK       n2    min_n
-        MN_mfr  n  n2   RESET_B  n3    min_n
-        MN_mfb  n  n3   MB       VGND  min_n
+        MN_mfb  n  n2   MB       x     min_n
         MP_mf   p  M    CKB      p2    min_p
         MP_mfb  p  p2   MB       VPWR  min_p
-        MP_mfr  p  p2   RESET_B  VPWR  min_p
+
+        MN_mr   n  x    RESET_B  VGND  min_n
+        MP_mr   p  M    RESET_B  VPWR  min_p
 
         MN_st   n  S    CK       MB    min_n
         MP_st   p  S    CKB      MB    min_p

@@ -6,7 +6,7 @@
 # cell's entry over unchanged; gums_wddlff_1 was set from the schematic
 # and extracted runs of doc/wddlff.rst, and gums_wddlff_1/sabl, the
 # sense-amplifier table, from runs of scripts/wddlff_schematic.tcl.
-# gums_dffr_1: (rise - fall) / mean at 5 and 20 fF, tt_025C_1v80 -1.97 % and +0.78 %, ss_100C_1v60 +1.42 % and +3.22 %.
+# gums_dffr_1: (rise - fall) / mean at 5 and 20 fF, tt_025C_1v80 -1.86 % and +0.87 %, ss_100C_1v60 +1.81 % and +3.57 %.
 
 namespace eval gums {
     variable sizing
@@ -15,7 +15,7 @@ namespace eval gums {
         clk1_n  0.42   clk1_p  0.42
         clk2_n  0.42   clk2_p  0.42
         min_n   0.42   min_p   0.42
-        fwd_n   0.42   fwd_p   0.50
+        fwd_n   0.42   fwd_p   0.46
         nand_n  0.42   nand_p  0.82
         out_n   0.61   out_p   1.70
     }

@@ -187,10 +187,10 @@ test char-2.10 {the guess of a point shifts its neighbour by the change between 
     format %.4f [char::predict {{0.05 0.06 0.20} {0.0 0.0 0.17} {0.0 0.0 0.0}} {1 2} {1 1}]
 } -result 0.0300
 
-# 32 sites of 0.46 um by 2.72 um: 14.72 x 2.72 um2
+# 33 sites of 0.46 um by 2.72 um: 15.18 x 2.72 um2
 test char-2.11 {area from the LEF SIZE} -body {
     format %.4f [char::lef_area [file join $root lef gums_dffr_1.lef] gums_dffr_1]
-} -result 40.0384
+} -result 41.2896
 
 test char-2.12 {a LEF without the cell fails} -body {
     char::lef_area [file join $root lef gums_dffr_1.lef] gums_dffr_2
@@ -416,7 +416,7 @@ proc liberty_gaps {path} {
     } message]} {
         return [list $message]
     }
-    foreach {name value} {area 40.0384 cell_leakage_power {}} {
+    foreach {name value} {area 41.2896 cell_leakage_power {}} {
         if {[catch {gums::liberty_number $cell $name} number]} {
             lappend gaps $number
         } elseif {$value ne "" && abs($number - $value) > 1e-6} {

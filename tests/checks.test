@@ -365,6 +365,8 @@ proc row {corner figure} {
     set library [gums::liberty_read [file join $root lib gums__$corner.lib]]
     lassign [checks::compare $simulated [checks::liberty_value $library $cell $figure]] \
         simulated liberty tolerance verdict
+    puts [format "%s %s: simulated %.2f ps, Liberty %.2f ps, tolerance %.2f ps" \
+              $corner $figure $simulated $liberty $tolerance]
     if {$verdict eq "pass"} {
         return pass
     }

@@ -166,14 +166,14 @@ proc access_lef {name pin_rect obs_rect} {
 # ----------------------------------------------------------------------------
 
 test generator-1.1 {a contact with a channel wire gets the wide half pitch} -body {
-    set x [gums::dff::positions 0.28 {Z1 0.88 Z2 0.56 Z3 0.56}]
+    set x [gums::dff::positions 0.28 {Z0 0.56 Z1 0.88 Z2 0.56 Z3 0.56}]
     list [format %.3f [expr {[dict get $x A1] - [dict get $x a0]}]] \
          [format %.3f [expr {[dict get $x a0] - [dict get $x A0]}]]
 } -result {0.420 0.340}
 
 test generator-1.2 {an empty slot spans its own width between contacts} -body {
-    set x [gums::dff::positions 0.28 {Z1 0.88 Z2 0.56 Z3 0.56}]
-    format %.3f [expr {[dict get $x K0] - [dict get $x A6]}]
+    set x [gums::dff::positions 0.28 {Z0 0.56 Z1 0.88 Z2 0.56 Z3 0.56}]
+    format %.3f [expr {[dict get $x K0] - [dict get $x A7]}]
 } -result {0.880}
 
 test generator-1.3 {a pin piece that holds a track crossing gives it} -body {
@@ -189,7 +189,7 @@ test generator-1.5 {a pin piece with no y track inside is refused} -body {
 } -returnCodes error -match glob -result {*no li1 y track*}
 
 test generator-1.6 {every empty slot can be aligned, and the result is on tracks} -body {
-    set slots [gums::dff::align 0.28 {Z1 0.88 Z2 0.56 Z3 0.56}]
+    set slots [gums::dff::align 0.28 {Z0 0.56 Z1 0.88 Z2 0.56 Z3 0.56}]
     set x [gums::dff::positions [dict get $slots start] $slots]
     set spots [gums::dff::pin_spots $x]
     set result {}
@@ -410,9 +410,9 @@ proc case_gds {name} {
     return $gds
 }
 
-test generator-6.1 {areaid.standardc of gums_dffr_1 is its boundary, 32 sites by one row} -body {
+test generator-6.1 {areaid.standardc of gums_dffr_1 is its boundary, 33 sites by one row} -body {
     standardc [file join $::built gums_dffr_1.gds] gums_dffr_1
-} -result {0.000 0.000 14.720 2.720}
+} -result {0.000 0.000 15.180 2.720}
 
 test generator-6.2 {areaid.standardc of gums_wddlff_1 is its boundary, 133 sites by one row} -body {
     standardc [file join $::wddlff gums_wddlff_1.gds] gums_wddlff_1

@@ -77,6 +77,8 @@ set plans {
     release-2.7 ss_100C_1v60 d_rise   -10
     release-2.8 ss_100C_1v60 d_fall   -10
     release-2.9 ss_100C_1v60 d_rise    10
+    release-2.10 ss_100C_1v60 release -150
+    release-2.11 ss_100C_1v60 d_rise  -100
 }
 
 proc write_file {path text} {
@@ -674,6 +676,16 @@ test release-2.8 {ss: D falls 10 ps before the CLK edge over a stored 1} -body {
 
 test release-2.9 {ss: D rises 10 ps after the CLK edge over a stored 0} -body {
     outcome release-2.9
+} -match glob -result {* pass: *}
+
+# The model carries the checks of the typical corner, whose windows end
+# 105 ps (recovery) and 72 ps (setup of a rising D) before the edge.
+test release-2.10 {ss: RESET_B released 150 ps before the CLK edge} -body {
+    outcome release-2.10
+} -match glob -result {* pass: *}
+
+test release-2.11 {ss: D rises 100 ps before the CLK edge over a stored 0} -body {
+    outcome release-2.11
 } -match glob -result {* pass: *}
 
 # ----------------------------------------------------------------------------

@@ -330,14 +330,14 @@ proc specify_lines {path} {
 
 set model [write_model $typical gums_dffr_1]
 
-test views-3.1 {specify values are the tt case entries at the reference point} -body {
+test views-3.1 {specify values are the tt case entries at the reference point, negative limits at 0} -body {
     join [specify_lines $model] \n
 } -result [join {
     {(posedge CLK => (Q +: D)) = (0.2983000000, 0.3046000000);}
     {(negedge RESET_B => (Q +: RESET_B)) = (0.2041000000);}
-    {$setuphold (posedge CLK &&& enable, posedge D, 0.0751000000, -0.0256000000, notifier);}
-    {$setuphold (posedge CLK &&& enable, negedge D, 0.1039000000, -0.0361000000, notifier);}
-    {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.1344000000, -0.0725000000, notifier);}
+    {$setuphold (posedge CLK &&& enable, posedge D, 0.0751000000, 0.0, notifier);}
+    {$setuphold (posedge CLK &&& enable, negedge D, 0.1039000000, 0.0, notifier);}
+    {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.1344000000, 0.0, notifier);}
     {$width (posedge CLK &&& enable, 0.1688000000, 0, notifier);}
     {$width (negedge CLK &&& enable, 0.2003000000, 0, notifier);}
     {$width (negedge RESET_B &&& awake, 0.2290000000, 0, notifier);}
@@ -394,6 +394,35 @@ test views-3.9 {a zero delay and a 1e-10 ns width just pass} -body {
     list [lindex [specify_lines [write_model $delay gums_dffr_1]] 0] \
         [lindex [specify_lines [write_model $width gums_dffr_1]] 5]
 } -result {{(posedge CLK => (Q +: D)) = (0.0000000000, 0.3046000000);} {$width (posedge CLK &&& enable, 0.0000000001, 0, notifier);}}
+
+# The case's recovery and removal entries at the reference point are
+# 0.1344 and -0.0725 ns.
+proc recrem_line {recovery removal name} {
+    set lib [broken_copy $::typical [list "0.1344000000" $recovery "-0.0725000000" $removal] $name]
+    set folder [file join $::scratch verilog_[incr ::models]]
+    lassign [run_script write_verilog.tcl $lib $folder gums_dffr_1] code output
+    if {$code != 0} {
+        return [list $code $output]
+    }
+    return [lsearch -inline [specify_lines [file join $folder gums_dffr_1.v]] {$recrem*}]
+}
+
+test views-3.9.1 {a window after the edge keeps its removal and sets its recovery to 0} -body {
+    recrem_line "-0.3100000000" "0.3110000000" after.lib
+} -result {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.0, 0.3110000000, notifier);}
+
+test views-3.9.2 {a window of 0.1 ps across the edge keeps both limits} -body {
+    recrem_line "0.0000500000" "0.0000500000" across.lib
+} -result {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.0000500000, 0.0000500000, notifier);}
+
+test views-3.9.3 {a window of 0.1 ps before the edge is stretched to it} -body {
+    recrem_line "0.1000000000" "-0.0999000000" before.lib
+} -result {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.1000000000, 0.0, notifier);}
+
+test views-3.9.4 {limits that leave no window fail, in either order} -body {
+    list [recrem_line "0.1000000000" "-0.1000000000" empty_removal.lib] \
+        [recrem_line "-0.2000000000" "0.1500000000" empty_recovery.lib]
+} -match glob -result {{1 {*rise_constraint leaves no check window (0.1000000000 before, -0.1000000000 after the clock)}} {1 {*rise_constraint leaves no check window (-0.2000000000 before, 0.1500000000 after the clock)}}}
 
 test views-3.10 {iverilog reads the model with no message} -body {
     list [exec iverilog -Wall -o /dev/null $model 2>@1] \
@@ -509,10 +538,10 @@ test views-3.20 {set-reset variant: specify from its own entries} -body {
     {(posedge CLK => (Q +: D)) = (0.2983000000, 0.3046000000);}
     {(negedge RESET_B => (Q +: RESET_B)) = (0.2041000000);}
     {(negedge SET_B => (Q -: SET_B)) = (0.2117000000);}
-    {$setuphold (posedge CLK &&& enable, posedge D, 0.0751000000, -0.0256000000, notifier);}
-    {$setuphold (posedge CLK &&& enable, negedge D, 0.1039000000, -0.0361000000, notifier);}
-    {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.1344000000, -0.0725000000, notifier);}
-    {$recrem (posedge SET_B, posedge CLK &&& awake, 0.1401000000, -0.0702000000, notifier);}
+    {$setuphold (posedge CLK &&& enable, posedge D, 0.0751000000, 0.0, notifier);}
+    {$setuphold (posedge CLK &&& enable, negedge D, 0.1039000000, 0.0, notifier);}
+    {$recrem (posedge RESET_B, posedge CLK &&& awake, 0.1344000000, 0.0, notifier);}
+    {$recrem (posedge SET_B, posedge CLK &&& awake, 0.1401000000, 0.0, notifier);}
     {$width (posedge CLK &&& enable, 0.1688000000, 0, notifier);}
     {$width (negedge CLK &&& enable, 0.2003000000, 0, notifier);}
     {$width (negedge RESET_B &&& awake, 0.2290000000, 0, notifier);}

@@ -31,19 +31,18 @@ XP06 slave     clock_b  master_b  VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0
 XN07 master_b  master   VGND      VNB sky130_fd_pr__nfet_01v8     w={fwd_n}  l=0.15
 XP07 master_b  master   VPWR      VPB sky130_fd_pr__pfet_01v8_hvt w={fwd_p}  l=0.15
 
-* master feedback NAND, on while CLK is high
+* master stage, one gate: input while CLK is low, feedback while it is
+* high, and RESET_B at the foot of both stacks and alone on the pull-up
 XN08 master    clock    master_f1 VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
-XN09 master_f1 RESET_B  master_f2 VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
-XN10 master_f2 master_b VGND      VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
+XN10 master_f1 master_b master_ft VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
+XN11 master    D        master_in VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
+XN12 master_in clock_b  master_ft VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
+XN09 master_ft RESET_B  VGND      VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
 XP08 master    clock_b  master_fp VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
 XP09 master_fp master_b VPWR      VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
-XP10 master_fp RESET_B  VPWR      VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
-
-* master input, on while CLK is low
-XN11 master    D        master_in VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
-XN12 master_in clock_b  VGND      VNB sky130_fd_pr__nfet_01v8     w={min_n}  l=0.15
 XP11 master    D        master_ip VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
 XP12 master_ip clock    VPWR      VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
+XP10 master    RESET_B  VPWR      VPB sky130_fd_pr__pfet_01v8_hvt w={min_p}  l=0.15
 
 * clock buffer
 XN13 clock_b   CLK      VGND      VNB sky130_fd_pr__nfet_01v8     w={clk1_n} l=0.15

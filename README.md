@@ -11,7 +11,7 @@ gums_dffr_1 and gums_wddlff_1 are drawn so far.
 
 | Cell | Function | Kit neighbour | Kit area (um2) | Drawn |
 |---|---|---|---|---|
-| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes, 32 sites, 40.04 um2 |
+| gums_dffr_1 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_1 | 25.02 | yes, 33 sites, 41.29 um2 |
 | gums_dffr_2 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_2 | 26.28 | no |
 | gums_dffr_4 | D flop, asynchronous reset | sky130_fd_sc_hd__dfrtp_4 | 28.78 | no |
 | gums_dffs_1 | D flop, asynchronous set | sky130_fd_sc_hd__dfstp_1 | 26.28 | no |
@@ -25,8 +25,8 @@ gums_dffr_1 and gums_wddlff_1 are drawn so far.
 
 The kit has no set-reset flop above drive 1, so gums_dffrs_2 and gums_dffrs_4 are compared with dfbbp_1.
 
-gums_dffr_1 is 14.72 um (32 sites) wide, 1.60 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
-It grew from 30 sites when its output pfet became two fingers for the sizing at two loads (Section 3).
+gums_dffr_1 is 15.18 um (33 sites) wide, 1.65 times the area of dfrtp_1 (20 sites), as reported by `signoff run signoff/gums.toml` (figure gums_dffr_1.area_um2).
+It grew from 30 sites when its output pfet became two fingers for the sizing at two loads (Section 3), and to 33 sites when RESET_B was made to clear the master in both clock phases (Section 4).
 Its datasheet is doc/datasheets/gums_dffr_1.md.
 
 The drawn gums_wddlff_1 has 106 devices against the 72 of the kit pair (28 in each dfrtp_1 and 8 in each and2b_1, in the kit's SPICE netlist).
@@ -57,7 +57,8 @@ The routing resources of gums_dffr_1 are listed below.
 | met1 track MP | 2.21 | wires over the p contacts |
 
 A contact column whose net runs through the channel in li1 sits 0.42 um from its gates; any other sits 0.34 um from them.
-The met1 jumpers of nets that are not pins (MB on track MN, p2 on track MP) are 0.14 um wide between their via pads, so that the router can land a via pad on the met1 track beside them.
+The met1 jumpers of nets that are not pins (x and MB on track MN, MB on track MM, p2 on track MP) are 0.14 um wide between their via pads, so that the router can land a via pad on the met1 track beside them.
+MB runs on track MM because the li1 of M at the master's reset pfet crosses every lane.
 
 Pins are on li1.
 Every pin offers at least two on-track access points, where an mcon fits in the pin's li1 at a crossing of the li1 x grid (0.23 + 0.46i) and a met1 track (y = 0.17 + 0.34k), and a met1 pad of 0.29 by 0.23 um in either direction keeps 0.14 um from every met1 shape of another net.
@@ -66,10 +67,10 @@ The access points of gums_dffr_1, as counted from its LEF by the generator test,
 
 | Pin | Access points (x, y in um) |
 |---|---|
-| CLK | (6.21, 0.85), (6.21, 1.19) |
+| CLK | (6.67, 0.85), (6.67, 1.19) |
 | D | (1.61, 1.53), (1.61, 1.87) |
-| RESET_B | twelve on track MP from x 5.29 to 10.35, and (10.81, 1.87) |
-| Q | (13.57, 1.19), (13.57, 1.53) |
+| RESET_B | fifteen on track MP from x 4.37 to 10.81, and (11.27, 1.87) |
+| Q | (14.03, 1.19), (14.03, 1.53) |
 
 The drawn gums_wddlff_1 is made by gums/wddlff.tcl as one rail placed twice, mirrored about a clock column on the centre line, and its met1 runs only on the router's tracks.
 scripts/met1_share.py gives the share of the area between the rails that met1 covers, listed below for the GDS files that `make` writes and for dfrtp_1 in the kit's GDS.
@@ -77,7 +78,7 @@ scripts/met1_share.py gives the share of the area between the rails that met1 co
 | Cell | met1 share |
 |---|---|
 | sky130_fd_sc_hd__dfrtp_1 | 11.80 % |
-| gums_dffr_1 | 22.41 % |
+| gums_dffr_1 | 24.60 % |
 | gums_wddlff_1 | 29.59 % |
 
 The wiring of a family is written in its own procedure (gums/dff.tcl, gums/wddlff.tcl), apart from the device table that the CDL is written from.
@@ -94,7 +95,8 @@ The output stage is never narrowed below its start, so that one edge is not slow
 A width that the layout refuses becomes the bound of that width.
 The result is written to gums/sizing.tcl, which CI never regenerates.
 
-The bounds and the result of the last search on gums_dffr_1 are listed below.
+The last search ran on the cell with the master reset of Section 4, starting from the widths of the search before it, and moved fwd_p from 0.50 to 0.46 um.
+Its bounds and result are listed below.
 
 | Width | Bound (um) | Set by | Result (um) |
 |---|---|---|---|
@@ -102,36 +104,36 @@ The bounds and the result of the last search on gums_dffr_1 are listed below.
 | out_n | 0.615 | nsdm edge of the template | 0.61 |
 | clk1_n | 0.615 | nsdm edge of the template | 0.42 |
 | clk2_p | 0.775 | poly contact lane C | 0.42 |
-| nand_p | 0.82 | a trial at 0.85 um (with fwd_p at 0.55 um) failed Magic's rule check | 0.82 |
-| fwd_p | 0.50 | the same trial | 0.50 |
+| nand_p | 0.82 | a trial at 0.87 um failed Magic's rule check | 0.82 |
+| fwd_p | 2.00 | the largest width of the search | 0.46 |
 
 The output pfet is drawn as two fingers, the second joined to the first by a poly bar, and their contact sits in lane O, low enough for a 0.96 um finger over the 0.61 um nfet; the contact of the CK inverter moved from lane H to lane C.
 Before these changes the output pfet was held to 0.75 um by lane C and clk2_p to 0.42 um by lane H, and the search of one load had balanced 5 fF by narrowing out_p to 0.52 um, so Q rose three times slower with the load than it fell.
 
 The imbalance of gums_dffr_1, (rise - fall) / mean, before and after the search of two loads is listed below beside that of dfrtp_1.
-The gums_dffr_1 columns come from `tclsh scripts/size.tcl -measure 5,12,20`, run on the cell of the previous release (out_p 0.52 um) and on this one, and the dfrtp_1 column from the clock-to-Q bench tcq_dffr_1 of `signoff run`, which measures 5 and 20 fF only.
+The gums_dffr_1 columns come from `tclsh scripts/size.tcl -measure 5,12,20`, run on the cell of an earlier release (out_p 0.52 um) and on this one, and the dfrtp_1 column from the clock-to-Q bench tcq_dffr_1 of `signoff run`, which measures 5 and 20 fF only.
 
 | Corner | Load (fF) | Before (%) | After (%) | dfrtp_1 (%) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 5 | -0.05 | -1.97 | -9.94 |
-| tt_025C_1v80 | 12 | +12.67 | -0.58 | not run |
-| tt_025C_1v80 | 20 | +24.77 | +0.78 | +2.48 |
-| ss_100C_1v60 | 5 | +0.41 | +1.42 | -10.51 |
-| ss_100C_1v60 | 12 | +11.28 | +2.45 | not run |
-| ss_100C_1v60 | 20 | +21.95 | +3.22 | -0.81 |
+| tt_025C_1v80 | 5 | -0.05 | -1.86 | -9.94 |
+| tt_025C_1v80 | 12 | +12.67 | -0.48 | not run |
+| tt_025C_1v80 | 20 | +24.77 | +0.87 | +2.48 |
+| ss_100C_1v60 | 5 | +0.41 | +1.81 | -10.51 |
+| ss_100C_1v60 | 12 | +11.28 | +2.81 | not run |
+| ss_100C_1v60 | 20 | +21.95 | +3.57 | -0.81 |
 
-From 5 to 20 fF, Q now rises by 4.85 ps/fF and falls by 4.03 ps/fF at tt (7.13 and 6.04 at ss), where it rose by 14.45 and fell by 4.50 before.
-The imbalance at 20 fF at ss, 3.22 %, is above the 2.5 % target of the search and within the 5 % of the specification, and the search met its own two figures (a load term of 2.49 % at tt and an imbalance of 1.97 % at tt).
+From 5 to 20 fF, Q now rises by 4.85 ps/fF and falls by 4.03 ps/fF at tt (7.13 and 6.03 at ss), where it rose by 14.45 and fell by 4.50 before.
+The imbalance at 20 fF at ss, 3.56 %, is above the 2.5 % target of the search and within the 5 % of the specification, and the search met its own two figures (a load term of 2.48 % at tt and an imbalance of 1.86 % at tt).
 
-clk1_n moved the balance by less than 0.1 point for 0.05 um and stayed at 0.42 um; nand_p and fwd_p set the internal paths.
+clk1_n moved the balance by less than 0.2 point for 0.05 um and stayed at 0.42 um, and fwd_p set the internal paths.
 The bench tcq_dffr_1 of `signoff run` gives the figures below, at an input slew of 50 ps, with 5 fF on Q (the reference load) and with 20 fF.
 
 | Corner | Load (fF) | Rise (ps) | Fall (ps) | Imbalance | dfrtp_1, extracted |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 5 | 424.56 | 433.03 | 1.97 % | 9.94 % |
-| tt_025C_1v80 | 20 | 497.30 | 493.42 | 0.78 % | 2.48 % |
-| ss_100C_1v60 | 5 | 735.49 | 725.12 | 1.42 % | 10.51 % |
-| ss_100C_1v60 | 20 | 842.37 | 815.66 | 3.22 % | 0.81 % |
+| tt_025C_1v80 | 5 | 427.55 | 435.58 | 1.86 % | 9.94 % |
+| tt_025C_1v80 | 20 | 500.30 | 495.98 | 0.87 % | 2.48 % |
+| ss_100C_1v60 | 5 | 742.48 | 729.20 | 1.80 % | 10.51 % |
+| ss_100C_1v60 | 20 | 849.46 | 819.72 | 3.56 % | 0.81 % |
 
 Row tcq_imbalance_heavy_dffr_1 of signoff/gums.toml prints the 20 fF figure against the same 5 % limit but gates nothing, because the specification bounds the reference load only.
 
@@ -156,8 +158,12 @@ The tables are listed below.
 The slew point at 0.7 ns holds the bend of the RESET_B to Q slew at ss, which is flat to about 0.6 ns.
 A timing check is the least value at which the cell still gives the expected bit two settling times after the last edge, with every output that must hold its level kept within 10 % of its rail.
 Each bisection starts from the result of the neighbouring grid point and stops at 1 ps.
+The trials of timing checks and pulse widths take a time step of at most 5 ps, and a step of 1 ps moved none of them by more than 1 ps at either corner.
 A failed simulation, an unparsed measurement or a bisection that does not converge in 40 trials stops the run with the cell, corner and point, and leaves no Liberty file.
-In gums_dffr_1, recovery and removal are one boundary about 300 ps after the clock edge at tt, because reset acts on the master only through its feedback while CLK is high.
+In gums_dffr_1, RESET_B clears the master in both clock phases, through an nfet at the foot of the master's input and feedback stacks and a pfet beside them.
+Recovery and removal are therefore one boundary before the clock edge: a release at least 105 ps before the edge at tt (206 ps at ss) lets the edge capture D, and any later release leaves Q at 0.
+The input stack is three nfets high, so a rising D needs 72 ps of setup at tt.
+tests/checks.test simulates every timing check at the reference point again, with decks of its own, a 2 ps step and a 0.1 ps bisection, and compares it with the Liberty to 5 % or 2 ps.
 
 The Liberty files are characterised with the device models of libs.tech/combined, the set that `signoff` simulates with.
 The kit's released Liberty files do not match what this set gives.
@@ -168,11 +174,13 @@ Case char-6.3 of tests/char.test runs one plain deck on both sets against three 
 
 | Entry | Liberty (ps) | combined (ps) | ngspice (ps) |
 |---|---|---|---|
-| CLK to Q, Q rising | 425.65 | 425.68 | 400.17 (-6.0 %) |
-| CLK to Q, Q falling | 433.05 | 433.02 | 402.03 (-7.2 %) |
-| Q rise transition | 58.48 | 58.29 | 52.33 (-10.5 %) |
+| CLK to Q, Q rising | 427.58 | 427.49 | 400.15 (-6.4 %) |
+| CLK to Q, Q falling | 435.60 | 435.58 | 404.24 (-7.2 %) |
+| Q rise transition | 58.46 | 58.27 | 52.28 (-10.6 %) |
 
 The Verilog model verilog/CELL.v is written by scripts/write_verilog.tcl from the typical Liberty file, and each specify delay and timing check is the table entry at the reference point (50 ps, 5 fF).
+The model samples its inputs at the undelayed clock edge, so the negative limit of a setup and hold or recovery and removal pair is written as 0, and every check window holds its edge.
+tests/release.test compares the model with the extracted cell, driven by kit buffers, for RESET_B releases and D edges near the clock edge at both corners.
 The datasheet doc/datasheets/CELL.md is written by scripts/write_datasheet.tcl from both Liberty files, the LEF and the figures of the clock-to-Q bench, and each figure names the run that made it.
 `signoff run` compares every committed view with the one just built.
 

@@ -105,7 +105,8 @@ Pin capacitance is the mean of the same states.
 
 Leakage is the power of all sources averaged over the last tenth of a 1 ms transient at gmin 1e-15, because the stack nodes of the cell settle over hundreds of microseconds.
 
-Timing checks and pulse widths are searched with trtol 1, which moved four sampled checks by 2 ps at most, while delay and slew tables use the tolerances of the sign-off simulation (gear, reltol 1e-3, trtol 0.15).
+Timing checks and pulse widths are searched with trtol 1 and a time step of at most 5 ps, while delay and slew tables use the tolerances of the sign-off simulation (gear, reltol 1e-3, trtol 0.15) and a step of up to a twentieth of the window.
+On gums_dffr_1 with the master reset of the README, Section 4, and fwd_p at 0.50 um, a step of at most 1 ps moved no check or pulse width by more than 1 ps, the resolution of the search, at either corner, while the step of the delay and slew tables moved some by up to 4 ps at tt.
 
 ## 6. Failure Handling
 

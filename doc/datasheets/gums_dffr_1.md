@@ -25,9 +25,9 @@ The pins are listed below in the order of the kit's netlists. Input capacitances
 
 | Pin | Direction | Function | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) |
 | --- | --- | --- | --- | --- |
-| CLK | input | clock, active on the rising edge | 1.71 | 1.66 |
+| CLK | input | clock, active on the rising edge | 1.70 | 1.66 |
 | D | input | data | 1.41 | 1.38 |
-| RESET_B | input | asynchronous reset, active low | 4.68 | 4.61 |
+| RESET_B | input | asynchronous reset, active low | 4.45 | 4.36 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-well bias | - | - |
 | VPB | supply | n-well bias | - | - |
@@ -49,11 +49,11 @@ The cell area is compared below with that of the kit cells it replaces.
 
 | Figure | Value | Unit | Source |
 | --- | --- | --- | --- |
-| Width | 14.72 | um | L |
+| Width | 15.18 | um | L |
 | Height | 2.72 | um | L |
-| Area | 40.04 | um2 | L |
+| Area | 41.29 | um2 | L |
 | Kit area, sky130_fd_sc_hd__dfrtp_1 | 25.02 | um2 | K |
-| Area against the kit | 1.60 | - | L, K |
+| Area against the kit | 1.65 | - | L, K |
 
 ## 6. Delays
 
@@ -61,12 +61,12 @@ The delays below are Liberty entries at the reference point (source C), from the
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| CLK to Q, Q rising | 425.7 | 737.8 | ps | C |
-| CLK to Q, Q falling | 433.0 | 725.1 | ps | C |
-| RESET_B to Q, Q falling | 249.7 | 401.2 | ps | C |
-| Clock-to-Q imbalance, abs(rise - fall) / mean | 1.97 | 1.42 | % | B |
+| CLK to Q, Q rising | 427.6 | 742.5 | ps | C |
+| CLK to Q, Q falling | 435.6 | 729.2 | ps | C |
+| RESET_B to Q, Q falling | 249.8 | 401.4 | ps | C |
+| Clock-to-Q imbalance, abs(rise - fall) / mean | 1.86 | 1.80 | % | B |
 | The same for sky130_fd_sc_hd__dfrtp_1 | 9.94 | 10.51 | % | B |
-| Clock-to-Q imbalance at 20 fF | 0.78 | 3.22 | % | B |
+| Clock-to-Q imbalance at 20 fF | 0.87 | 3.56 | % | B |
 | The same for sky130_fd_sc_hd__dfrtp_1 at 20 fF | 2.48 | 0.81 | % | B |
 
 ## 7. Timing Checks
@@ -75,15 +75,15 @@ The timing checks below are Liberty entries with both edges at the reference sle
 
 | Check | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| Setup, D rising | 34.0 | 67.0 | ps | C |
-| Setup, D falling | 66.0 | 135.0 | ps | C |
-| Hold, D rising | -20.0 | -42.0 | ps | C |
-| Hold, D falling | 15.0 | 1.0 | ps | C |
-| Recovery, RESET_B | -310.0 | -536.0 | ps | C |
-| Removal, RESET_B | 311.0 | 539.0 | ps | C |
-| Pulse width, CLK high | 197.7 | 353.7 | ps | C |
-| Pulse width, CLK low | 343.7 | 605.7 | ps | C |
-| Pulse width, RESET_B low | 355.7 | 601.7 | ps | C |
+| Setup, D rising | 72.0 | 144.0 | ps | C |
+| Setup, D falling | 85.0 | 168.0 | ps | C |
+| Hold, D rising | -50.0 | -105.0 | ps | C |
+| Hold, D falling | -11.0 | -42.0 | ps | C |
+| Recovery, RESET_B | 105.0 | 206.0 | ps | C |
+| Removal, RESET_B | -104.0 | -205.0 | ps | C |
+| Pulse width, CLK high | 198.7 | 355.7 | ps | C |
+| Pulse width, CLK low | 362.7 | 641.7 | ps | C |
+| Pulse width, RESET_B low | 241.7 | 383.7 | ps | C |
 
 ## 8. Energy
 
@@ -91,12 +91,12 @@ The energy per cycle is the internal energy of one clock cycle in which CLK rise
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
-| Internal energy, CLK rising | 19.47 | 15.73 | fJ | C |
-| Internal energy, CLK falling | 26.04 | 20.65 | fJ | C |
-| Internal energy, CLK to Q rising | 24.70 | 19.88 | fJ | C |
-| Internal energy, CLK to Q falling | 25.58 | 20.35 | fJ | C |
-| Energy per cycle | 51.18 | 40.76 | fJ | C |
-| Leakage, cell_leakage_power | 18.1 | 31.8 | pW | C |
+| Internal energy, CLK rising | 19.62 | 15.85 | fJ | C |
+| Internal energy, CLK falling | 26.33 | 20.87 | fJ | C |
+| Internal energy, CLK to Q rising | 24.65 | 19.86 | fJ | C |
+| Internal energy, CLK to Q falling | 23.73 | 18.93 | fJ | C |
+| Energy per cycle | 50.52 | 40.27 | fJ | C |
+| Leakage, cell_leakage_power | 19.7 | 33.4 | pW | C |
 
 ## 9. Sources
 
