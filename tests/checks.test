@@ -147,15 +147,14 @@ test checks-2.6 {a figure without a Liberty entry fails} -body {
 # Trials and their outcome
 # ----------------------------------------------------------------------------
 
-# Slot 1 ns: the prepared state is ready at 0.1 + 1 = 1.1 ns and half a
-# 50 ps ramp is 0.041667 ns.
+# 50 % times of a pin's edges in a plan
 proc edge_times {plan pin} {
     lmap edge [lindex [dict get [dict get $plan waves] $pin] 1] {format %.6f [lindex $edge 0]}
 }
 
 # Slot 1 ns: a state that needs no clock cycle is ready at 0.1 + 1 = 1.1 ns,
 # and half a 50 ps ramp is 0.041667 ns.
-test checks-3.1 {setup of a rising D, 0.1 ns: edges and window by hand} -body {
+test checks-3.1 {setup of a rising D, 0.1 ns: edges and window against a hand calculation} -body {
     set plan [checks::check_plan setup 1 1.0 0.1]
     list [edge_times $plan CLK] [edge_times $plan D] [lindex [dict get [dict get $plan waves] D] 0] \
          [format %.6f [dict get $plan from]] [format %.6f [dict get $plan stop]] \

@@ -57,7 +57,7 @@ The routing resources of gums_dffr_1 are listed below.
 | met1 track MP | 2.21 | wires over the p contacts |
 
 A contact column whose net runs through the channel in li1 sits 0.42 um from its gates; any other sits 0.34 um from them.
-The met1 jumpers of nets that are not pins (x and MB on track MN, MB on track MM, p2 on track MP) are 0.14 um wide between their via pads, so that the router can land a via pad on the met1 track beside them.
+The met1 jumpers of nets that are not pins (x, the foot of the master's nfet stacks, and MB on track MN, MB on track MM, p2 on track MP) are 0.14 um wide between their via pads, so that the router can land a via pad on the met1 track beside them.
 MB runs on track MM because the li1 of M at the master's reset pfet crosses every lane.
 
 Pins are on li1.
@@ -181,6 +181,7 @@ Case char-6.3 of tests/char.test runs one plain deck on both sets against three 
 The Verilog model verilog/CELL.v is written by scripts/write_verilog.tcl from the typical Liberty file, and each specify delay and timing check is the table entry at the reference point (50 ps, 5 fF).
 The model samples its inputs at the undelayed clock edge, so the negative limit of a setup and hold or recovery and removal pair is written as 0, and every check window holds its edge.
 tests/release.test compares the model with the extracted cell, driven by kit buffers, for RESET_B releases and D edges near the clock edge at both corners.
+The model carries the checks of the typical corner, so at ss a release or a D edge that comes after the slow corner's limit but before the typical one is not flagged, and the model takes an edge that the cell does not (cases release-2.10 and release-2.11, listed in tests/misses.txt).
 The datasheet doc/datasheets/CELL.md is written by scripts/write_datasheet.tcl from both Liberty files, the LEF and the figures of the clock-to-Q bench, and each figure names the run that made it.
 `signoff run` compares every committed view with the one just built.
 
@@ -237,23 +238,24 @@ Those marked planned do not exist yet.
 
 ## 8. Build Times
 
-The build times below were measured on an eight-core machine of this project with `/usr/bin/time`.
-The test and CI rows come from fresh-clone runs of `bash .ci/run` at commit 4041be3, which added the schematic study of the sense-amplifier register (tests/wddlff_schematic.test) at both corners.
-The `make` row was taken in the working tree at commit c06fa8d and the `signoff run` row in the working tree of the li1 shield of gums_wddlff_1 and the sweep of its rails bench, both on eight cores only, and the characterisation row is older.
-The two-core figures are taken with `taskset -c 0,1` in front of the command.
+The build times below were measured on an eight-core machine of this project.
+They come from the fresh-clone run of `bash .ci/run` at commit 9cb35ad, timed as a whole with `/usr/bin/time` and by the time stamps of its output for `make`, the test suites and `signoff run`.
+The characterisation row was taken with `/usr/bin/time` in the working tree of the same commit.
+Two-core runs, with `taskset -c 0,1` in front of the command, have not been repeated since the check trials of the characteriser took a 5 ps step; at commit 4041be3 the fresh-clone run took 1822.9 s on two cores against 1050.4 s on eight.
 
-| Command | Two cores | Eight cores |
-|---|---|---|
-| `make` | not measured | 154.4 s |
-| characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 61.8 s | 62.5 s |
-| `tclsh tests/all.tcl`, sum of the suite times | 1551.8 s | 805.7 s |
-| `signoff run signoff/gums.toml` | not measured | 272.3 s |
-| `bash .ci/run` on a fresh clone | 1822.9 s | 1050.4 s |
+| Command | Eight cores |
+|---|---|
+| `make` | 472 s |
+| characterisation of gums_dffr_1 at one corner (`tclsh char/char.tcl -corners tt_025C_1v80`) | 300.7 s |
+| `tclsh tests/all.tcl`, sum of the suite times | 1588.9 s |
+| `signoff run signoff/gums.toml` | 243 s |
+| `bash .ci/run` on a fresh clone | 2308.1 s |
 
-Characterisation is most of `make`.
+Characterisation is most of `make`, and the slow corner takes longest.
 It runs one ngspice process for each cell and corner, so one cell at two corners keeps two cores busy and gains nothing from more.
-The test suites run one after the other, and the ngspice runs of wddlff_schematic.test, char.test, tcq.test, rails.test and wddlff.test take most of their time.
-wddlff_schematic.test starts 17 processes at once, each running one single-threaded ngspice at a time, and takes 264.8 s on eight cores and 942.1 s on two.
+The test suites run one after the other, and the ngspice runs of char.test, wddlff_schematic.test, checks.test, rails.test, tcq.test, wddlff.test and release.test take most of their time.
+char.test characterises gums_dffr_1 at tt once more (389.0 s in all).
+wddlff_schematic.test starts 17 processes at once, each running one single-threaded ngspice at a time, and takes 312.8 s on eight cores.
 The `signoff run` time includes the rails bench, whose sweep of the data edges runs 12 decks of 103 ns at each corner, four at a time, and the two planted faults, each of which builds the register again and runs that bench.
 
 ## 9. Open Items
