@@ -398,13 +398,7 @@ proc checks::deck {cell netlist models corner} {
 proc checks::open_session {folder deck} {
     variable sessions
     variable session_count
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
+    measure::run_folder $folder
     set folder [file normalize $folder]
     set channel [open |[list sh -c {cd "$1" && HOME="$1" TERM=dumb COLUMNS=100000 exec ngspice -p "$2" 2>&1} \
                             sh $folder [file normalize $deck]] r+]

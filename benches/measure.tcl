@@ -29,6 +29,18 @@ proc measure::write_deck {folder name text} {
     return $deck
 }
 
+# Makes FOLDER ready for an ngspice run: ngspice on the PATH, and a
+# .spiceinit that keeps every run in it single-threaded.
+proc measure::run_folder {folder} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
 # Runs DECK in batch mode inside FOLDER and returns the log text. The deck
 # must set num_threads itself; a .spiceinit in the folder says the same, so
 # the run stays single-threaded even if the deck's .control is edited later.
@@ -46,14 +58,7 @@ proc measure::start_ngspice {deck folder} {
     if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $text]} {
         error "deck [file tail $deck] does not set num_threads=1"
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
+    measure::run_folder $folder
 
     # The shell runs ngspice in FOLDER and writes the log, so that the pipe
     # that Tcl reads stays empty and the caller's folder does not change
