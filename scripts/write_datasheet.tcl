@@ -285,7 +285,7 @@ proc datasheet::corner_figures {library cell_name storage} {
     dict set figures energy output_rise [datasheet::entry $library $output_power rise_power $power_point]
     dict set figures energy output_fall [datasheet::entry $library $output_power fall_power $power_point]
     dict with figures energy {
-        set cycle [expr {$clock_fall + ($output_rise + $output_fall) / 2.0}]
+        set cycle [expr {$clock_rise + $clock_fall + ($output_rise + $output_fall) / 2.0}]
     }
     dict set figures energy cycle $cycle
     dict set figures leakage [gums::liberty_number $cell cell_leakage_power]
@@ -544,7 +544,9 @@ proc datasheet::document {inputs} {
     lappend lines "## 7. Timing Checks" "" \
         "The timing checks below are Liberty entries with both edges at the reference\
          slew (source C). The setup, hold, recovery and removal times are taken\
-         against the [dict get $storage clock] edge." "" \
+         against the $clock edge. These are pass/fail values. When a check is met\
+         with no margin, $output can arrive well after the $clock to $output delay of\
+         Section 6, so a path needs its own margin." "" \
         [datasheet::table [list Check $typical_name $slow_name Unit Source] $rows] ""
 
     # 8 Energy
@@ -563,11 +565,10 @@ proc datasheet::document {inputs} {
         "The energy per cycle is the internal energy of one clock cycle in which\
          $clock rises and falls once and $output toggles, taken as the mean of a cycle\
          with $output rising and one with $output falling:\
-         E = E($clock falling) + (E($output rising) + E($output falling)) / 2.\
-         The entry of $output from $clock holds all the energy of the rising edge that\
-         switches $output, clock stages included, and the entry of pin $clock alone\
-         is that of an edge that leaves $output where it is, so the rising edge of $clock\
-         is counted once. Each term is the Liberty internal_power entry at the\
+         E = E($clock rising) + E($clock falling) + (E($output rising) + E($output falling)) / 2.\
+         Each $output entry holds the energy of the edge beyond the $clock pin's own entry,\
+         so a cycle that toggles $output costs both $clock entries and the $output entry.\
+         Each term is the Liberty internal_power entry at the\
          reference point. The energy that charges the load, the leakage and the\
          energy of the data edge that makes $output toggle, which the Liberty file\
          holds on the data pin, are not included. The figures are listed below\

@@ -650,9 +650,9 @@ test views-4.3 {timing check rows hold the figures read from the cases} -body {
     } {expr {$wanted in $rows}}
 } -result {1 1 1 1 1 1 1 1 1}
 
-# Energy per cycle worked out from the case entries, CLK falling plus the mean of the two output
-# arcs: tt 12.01 + (15.57 + 13.83) / 2 = 26.71 fJ, ss 9.67 + (12.54 + 11.14) / 2
-# = 21.51 fJ.
+# Energy per cycle worked out from the case entries, both CLK edges plus the mean of the two
+# output arcs: tt 9.30 + 12.01 + (15.57 + 13.83) / 2 = 36.01 fJ, ss 7.49 + 9.67
+# + (12.54 + 11.14) / 2 = 29.00 fJ.
 test views-4.4 {area, pin and energy rows hold the figures read from the cases} -body {
     set rows [sheet_rows $sheet]
     lmap wanted {
@@ -662,13 +662,14 @@ test views-4.4 {area, pin and energy rows hold the figures read from the cases} 
         "| CLK | input | clock, active on the rising edge | 1.74 | 1.69 |"
         "| D | input | data | 1.69 | 1.64 |"
         "| RESET_B | input | asynchronous reset, active low | 3.11 | 3.01 |"
-        "| Energy per cycle | 26.71 | 21.51 | fJ | C |"
+        "| Internal energy, CLK rising | 9.30 | 7.49 | fJ | C |"
+        "| Energy per cycle | 36.01 | 29.00 | fJ | C |"
         "| rising | 1 | 1 | 1 |"
         "| X | X | 0 | 0 |"
         "| tt_025C_1v80 | 1.80 | 25 |"
         "| ss_100C_1v60 | 1.60 | 100 |"
     } {expr {$wanted in $rows}}
-} -result {1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test views-4.5 {the kit area comes from the kit's file} -body {
     set folder [file join $scratch sheet_kit]

@@ -156,7 +156,9 @@ The tables are listed below.
 | leakage | every state of CLK, D, RESET_B and Q |
 
 The slew point at 0.7 ns holds the bend of the RESET_B to Q slew at ss, which is flat to about 0.6 ns.
-A timing check is the least value at which the cell still gives the expected bit two settling times after the last edge, with every output that must hold its level kept within 10 % of its rail.
+A timing check is the least value at which the cell still gives the expected bit at the end of two settling times, each 2.5 times the time a captured 1 takes to reach 90 % of the swing, after the last edge.
+The settling time is measured after a clock edge of 10 ps slew at the least load of the tables (0.5 fF for drive 1).
+Every output that must hold its level is also kept within 10 % of its rail.
 Each bisection starts from the result of the neighbouring grid point and stops at 1 ps.
 The trials of timing checks and pulse widths take a time step of at most 5 ps, and a step of 1 ps moved none of them by more than 1 ps at either corner.
 A failed simulation, an unparsed measurement or a bisection that does not converge in 40 trials stops the run with the cell, corner and point, and leaves no Liberty file.

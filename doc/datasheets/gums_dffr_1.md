@@ -71,7 +71,7 @@ The delays below are Liberty entries at the reference point (source C), from the
 
 ## 7. Timing Checks
 
-The timing checks below are Liberty entries with both edges at the reference slew (source C). The setup, hold, recovery and removal times are taken against the CLK edge.
+The timing checks below are Liberty entries with both edges at the reference slew (source C). The setup, hold, recovery and removal times are taken against the CLK edge. These are pass/fail values. When a check is met with no margin, Q can arrive well after the CLK to Q delay of Section 6, so a path needs its own margin.
 
 | Check | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
@@ -87,7 +87,7 @@ The timing checks below are Liberty entries with both edges at the reference sle
 
 ## 8. Energy
 
-The energy per cycle is the internal energy of one clock cycle in which CLK rises and falls once and Q toggles, taken as the mean of a cycle with Q rising and one with Q falling: E = E(CLK falling) + (E(Q rising) + E(Q falling)) / 2. The entry of Q from CLK holds all the energy of the rising edge that switches Q, clock stages included, and the entry of pin CLK alone is that of an edge that leaves Q where it is, so the rising edge of CLK is counted once. Each term is the Liberty internal_power entry at the reference point. The energy that charges the load, the leakage and the energy of the data edge that makes Q toggle, which the Liberty file holds on the data pin, are not included. The figures are listed below (source C).
+The energy per cycle is the internal energy of one clock cycle in which CLK rises and falls once and Q toggles, taken as the mean of a cycle with Q rising and one with Q falling: E = E(CLK rising) + E(CLK falling) + (E(Q rising) + E(Q falling)) / 2. Each Q entry holds the energy of the edge beyond the CLK pin's own entry, so a cycle that toggles Q costs both CLK entries and the Q entry. Each term is the Liberty internal_power entry at the reference point. The energy that charges the load, the leakage and the energy of the data edge that makes Q toggle, which the Liberty file holds on the data pin, are not included. The figures are listed below (source C).
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Unit | Source |
 | --- | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ The energy per cycle is the internal energy of one clock cycle in which CLK rise
 | Internal energy, CLK falling | 26.33 | 20.87 | fJ | C |
 | Internal energy, CLK to Q rising | 24.65 | 19.86 | fJ | C |
 | Internal energy, CLK to Q falling | 23.73 | 18.93 | fJ | C |
-| Energy per cycle | 50.52 | 40.27 | fJ | C |
+| Energy per cycle | 70.15 | 56.11 | fJ | C |
 | Leakage, cell_leakage_power | 19.7 | 33.4 | pW | C |
 
 ## 9. Sources
